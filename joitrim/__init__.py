@@ -1,0 +1,1 @@
+"""Joitrim measurements and error model."""

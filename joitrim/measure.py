@@ -1,0 +1,83 @@
+"""Measurements on Joitrim bench output."""
+
+import math
+from pathlib import Path
+
+
+class MeasurementError(ValueError):
+    """Bench output that cannot give a figure."""
+
+
+def read_columns(path, columns):
+    """Rows of `columns` floats from a whitespace table; anything else is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: not a finite number")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    return rows
+
+
+def linearity(currents):
+    """Largest |DNL| and |INL| in LSB against the end-point line of a 64-code transfer.
+
+    A transfer whose top code does not sink more than code 0 is refused: an inverted code
+    path gives a negative LSB, and the end-point figures would then look fine."""
+    if len(currents) != 64:
+        raise MeasurementError(f"expected 64 codes, got {len(currents)}")
+    first, last = currents[0], currents[-1]
+    if not last > first:
+        raise MeasurementError(f"I(63) = {last:.4g} A is not above I(0) = {first:.4g} A")
+    lsb = (last - first) / 63
+    dnl = max(abs((currents[k + 1] - currents[k]) / lsb - 1) for k in range(63))
+    inl = max(abs((currents[k] - first) / lsb - k) for k in range(64))
+    return dnl, inl
+
+
+def settle_time(times, values, start, final, tolerance):
+    """Time from `start` until `values` stays within `tolerance` (relative) of `final`."""
+    if len(times) != len(values) or not times:
+        raise MeasurementError("no waveform")
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    if times[-1] <= start:
+        raise MeasurementError("waveform ends before the start time")
+    band = abs(final) * tolerance
+    last_out = start
+    for time, value in zip(times, values):
+        if time < start:
+            continue
+        if abs(value - final) > band:
+            last_out = time
+    if last_out >= times[-1]:
+        raise MeasurementError("never settles")
+    return last_out - start
+
+
+def trim_coverage(currents, target=1e-3):
+    """Calibrated trim and the spare taps at each end of a 64-trim full-scale sweep.
+
+    The trim is the largest whose current is at most `target`, as the SAR picks it.
+    The sweep must rise monotonically, or the search could not find it."""
+    if len(currents) != 64:
+        raise MeasurementError(f"expected 64 trims, got {len(currents)}")
+    for k in range(63):
+        if not currents[k + 1] > currents[k]:
+            raise MeasurementError(f"full scale falls from trim {k} to {k + 1}")
+    below = [k for k in range(64) if currents[k] <= target]
+    trim = below[-1] if below else 0
+    return trim, trim, 63 - trim

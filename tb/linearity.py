@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""DNL and INL from the currents that tb/linearity.sp wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from joitrim.measure import MeasurementError, linearity, read_columns  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        rows = read_columns(folder / "linearity.txt", 2)
+        codes = [int(code) for code, _ in rows]
+        if codes != list(range(64)):
+            raise MeasurementError("codes are not 0 to 63 in order")
+        dnl, inl = linearity([current for _, current in rows])
+    except MeasurementError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

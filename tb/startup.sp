@@ -1,0 +1,27 @@
+* Joitrim bias start-up: vddh ramp, bias current into node T
+.include ip/joitrim_analog.spice
+
+.param ramp_us=1
+vh vddh 0 pwl(0 0 {ramp_us*1u} {vddh})
+vd vdd 0 {vdd}
+vcal calref 0 pwl(0 0 {ramp_us*1u} {vddh-2.000})
+
+* loads: the ladder and replica on T, the amplifier's bias input on iamp
+xbias i0 iamp calref ok vddh 0 bias_gen
+vi0 i0 t 0
+xladder t vref 0 0 0 0 0 vdd vdd 0 trim_ladder
+xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t 0 vdd 0 unit_array
+xamp vref vref cg iamp vddh 0 reg_amp
+ccg cg 0 1p
+
+.tran 10n {ramp_us*1u+60u} 0 20n uic
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save i(vi0) v(ok)
+run
+let ibias = i(vi0)
+wrdata startup.txt ibias
+.endc
+.end
