@@ -71,7 +71,7 @@ def main():
         "xcf vref vss cap_cmim w=36.5u l=36.5u",
         "",
         "* node T clamp: holds T under 1 V when vdd is absent and the replica is off",
-        "xclamp t t vss vss sg13_hv_nmos w=1u l=2u",
+        "xclamp t t vss vss sg13_hv_nmos w=40u l=1u ng=4 $ 0.75 V at I_0, 50 nA of leakage at 0.3 V ff_hot",
         "",
         ".ends trim_ladder",
         "",

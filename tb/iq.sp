@@ -10,6 +10,7 @@ alter rcal = 2.00k
 alter rforce = 1e12
 alter @vclk[pulse] = [ 0 $&vlogic 0.5u 1n 1n 0.5u 1u ]
 save i(vh) i(vd)
+option reltol=1e-3
 tran 5n 12u 0 10n
 meas tran ih_avg avg i(vh) from=2u to=12u
 meas tran il_avg avg i(vd) from=2u to=12u

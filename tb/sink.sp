@@ -2,17 +2,18 @@
 .include ip/joitrim_analog.spice
 .include rtl/joitrim_ctrl_cosim.spice
 
-* schedule (s)
-.param t_rst=15u
-.param t_fs0=100u t_fs1=110u
-.param t_cal_off=113u
-.param t_p1_on=114u t_p1=115u t_p1_off=216u
-.param t_p2_on=217u t_p2=218u
-.param t_phase=100u t_edge=10n
+* rails and reset; the review variants move these
+.param vdd_delay=0 vdd_ramp=10u vddh_delay=0 vddh_ramp=10u t_rst=15u
+vh vddh 0 pwl(0 0 {vddh_delay} 0 {vddh_delay+vddh_ramp} {vddh})
+vd vdd 0 pwl(0 0 {vdd_delay} 0 {vdd_delay+vdd_ramp} {vdd})
 
-* supplies, both ramped over 10 us
-vh vddh 0 pwl(0 0 10u {vddh})
-vd vdd 0 pwl(0 0 10u {vdd})
+* schedule from the time both rails and reset are up
+.param t_base={max(max(vdd_delay+vdd_ramp, vddh_delay+vddh_ramp), t_rst)}
+.param t_fs0={t_base+85u} t_fs1={t_base+95u}
+.param t_cal_off={t_base+98u}
+.param t_p1_on={t_base+99u} t_p1={t_base+100u} t_p1_off={t_base+201u}
+.param t_p2_on={t_base+202u} t_p2={t_base+203u} t_end={t_base+307u}
+.param t_phase=100u t_edge=10n
 
 * calibration reference, 2.000 V below the rail
 bref calref_s 0 v = max(v(vddh) - 2.000, 0)
@@ -65,39 +66,38 @@ cel ec e2 100n
 rleak1 e1 vddh 10meg
 rleak2 e2 vddh 10meg
 
-.tran 5n 322u 0 20n
+.tran 5n {t_end} 0 20n
+
+* figures
+.meas tran t_done when v(cal_done)={vdd/2} rise=1
+.meas tran i_fs avg i(vout) from={t_fs0} to={t_fs1}
+.meas tran q_first integ i(vout) from={t_p1} to={t_p1_off}
+.meas tran q_second integ i(vout) from={t_p2} to={t_p2+t_phase+2u}
+.meas tran tr0 find v(trim0) at={t_fs1}
+.meas tran tr1 find v(trim1) at={t_fs1}
+.meas tran tr2 find v(trim2) at={t_fs1}
+.meas tran tr3 find v(trim3) at={t_fs1}
+.meas tran tr4 find v(trim4) at={t_fs1}
+.meas tran tr5 find v(trim5) at={t_fs1}
+.meas tran rst_rise when v(rst_n)={vdd/2} rise=1
+.meas tran x_peak max v(xip.xloop.x)
 
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(vdd) v(cal_done) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(bias_ok) v(out) v(xip.xloop.x)
+save v(vdd) v(rst_n) v(cal_done) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xip.xloop.x)
 run
 
-meas tran t_done when v(cal_done)=0.6 rise=1
-let cal_time = (t_done - 15u) * 1e6
+let cal_time = (t_done - rst_rise) * 1e6
 echo "cal_time_us = $&cal_time"
-
-meas tran i_fs avg i(vout) from=100u to=110u
 let fs_error = (-i_fs / 1m - 1) * 100
 echo "fs_error_pct = $&fs_error"
-
-meas tran q_first integ i(vout) from=115u to=217u
-meas tran q_second integ i(vout) from=218u to=320u
 let phase_error = (-q_first / 100n - 1) * 100
 echo "phase_error_pct = $&phase_error"
 let phase_error = (-q_second / 100n - 1) * 100
 echo "phase_error_pct = $&phase_error"
-
-meas tran vlogic find v(vdd) at=110u
-meas tran tr0 find v(trim0) at=110u
-meas tran tr1 find v(trim1) at=110u
-meas tran tr2 find v(trim2) at=110u
-meas tran tr3 find v(trim3) at=110u
-meas tran tr4 find v(trim4) at=110u
-meas tran tr5 find v(trim5) at=110u
-let half = 0.5 * vlogic
+let half = 0.6
 let trim_code = (tr0 gt half) + 2 * (tr1 gt half) + 4 * (tr2 gt half) + 8 * (tr3 gt half) + 16 * (tr4 gt half) + 32 * (tr5 gt half)
 echo "trim = $&trim_code"
-meas tran x_max max v(xip.xloop.x)
 .endc
 .end

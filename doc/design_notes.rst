@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+Replica unit missing from the array
+-----------------------------------
+Node T rose to 1.36 V at tt in the first bias test, far above the 0.3 V expected. The
+array generator paired every cell with its point mirror, and the mirror of one bit-5 pair
+was the replica's cell, so the replica was overwritten. The 8x8 core has 32 mirror pairs,
+so the innermost pair now holds the replica and the single bit-0 unit.
+
+Clamp leakage cut the loop gain
+-------------------------------
+The first cascode gate clamp was two diode-connected hv nMOS of 1 um by 1 um. They passed
+26 nA at tt and 128 nA at ff_hot with the gate at its normal 1.1 to 1.2 V, and against the
+amplifier's 200 Mohm output this dropped its gain at code 63 from 88 dB to 39 dB at ff_hot
+(X then 1.1 mV low, about 0.4% of full scale). The clamp devices are now 0.5 um by 4 um,
+which cuts the leakage about sixteen times. The clamp level with out open is not yet
+simulated (see the design review table, R2).
+
+Regulation amplifier gain at ff_hot
+-----------------------------------
+With Vref at 0.1 V and code 1 the amplifier output sits at 0.53 V at ff_hot, which left the
+L = 1 um nMOS cascodes 0.25 V of Vds and only 67.8 dB of gain. L = 2 um cascodes with the
+bias replica scaled to match give 72.3 dB there, for about 1.5 degrees of phase margin.
+
+Open-loop slew read low
+-----------------------
+The amplifier's slew first read 3 V/us. A 50 mV step on the input steers only about 57% of
+the 20 uA tail because the pair runs at gm/ID 11. With 0.2 V of overdrive the slew reads
+9.4 V/us, which matches 20 uA into about 2.1 pF. This was a bench fault, not a circuit one.
+
+ngspice vectors lost between analyses
+-------------------------------------
+Control-language vectors made after an analysis belong to that analysis's plot, so the
+next `op` hid them and the code loop of the linearity bench stopped after one pass. Every
+loop vector is now made before the first analysis, where it lives in the const plot, and a
+waveform vector gets a name of its own (`istep`), because assigning a waveform to an
+existing const vector kept only its first point. Likewise `meas` results of one `ac` are
+lost when the next `ac` runs, so the loop bench copies each into a const vector first.
+
+Figures printed twice
+---------------------
+A `meas` prints its result as `name = value`, which the sign-off tool reads as a figure.
+The decks therefore measure under other names (`m_iq`, `ih_avg`) and echo the figure once.
+
+Whole-circuit transient too slow
+--------------------------------
+The first sink run took 141 s of CPU for its first 20 us, with eleven Newton iterations a
+time point and the PSP model load taking 87% of the time. With `reltol=1e-3` in place of
+`1e-4` (gear integration kept) the same 20 us took 20 s. The sink and iq benches use
+`reltol=1e-3`, which leaves the charge of a phase well inside its 2.5% limit, and the DC
+benches keep `1e-4`.
+
+d_cosim vector order and image path
+-----------------------------------
+The Icarus shim fills the d_cosim vectors in port order with each bus MSB first, so the
+wrapper lists code, trim and code_dac from bit 5 down. ngspice lowercases the path of the
+vvp image, so CI links a lowercase copy of a checkout path that has capitals. The path is
+written with `$ROOT`, which the sign-off tool replaces with the project root.
+Only one analysis may run in a deck with d_cosim, because a second one leaves the
+co-simulation with no ports. The sink bench therefore runs one transient and no trim search.
+
+Icarus `$isunknown` on a concatenation
+--------------------------------------
+The controller testbench reported unknown outputs although every bit was known, because
+Icarus 13 can return 1 for `$isunknown` on a concatenation. The testbench now calls it on
+each port and ORs the results.

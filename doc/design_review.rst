@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and
+the plan, and again later from a reading of the plan alone. Each finding below is a failing
+case they worked by hand. The fix is in the plan or the circuit, and the last column names
+the run that covers it, or says plainly that it is not built yet. Figures come from
+simulations of the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - run that covers it
+   * - R1
+     - critical
+     - Inverting code drivers turn every unit off at code 63, so the SAR ends at trim 63 and
+       code 0 sinks the most. An end-point linearity figure hides it, because the LSB just
+       comes out negative.
+     - ``code_driver`` is two inverters a bit, non-inverting, and its high level is vdd.
+     - The sink bench (``phase_error_pct``) at every corner. The linearity measurement
+       refuses a transfer with I(63) not above I(0), and ``tests/test_measure.py`` tests
+       that refusal.
+   * - R2
+     - critical
+     - With out open at code 1 the amplifier drives the cascode gate towards vddh. On
+       reconnection X follows to about 2 V for 0.45 us at ff_hot, twice the lv rating.
+     - The cascode gate is clamped by two diode-connected hv nMOS and pulled down unless
+       ``run`` is high, and ``level_up`` holds ``run`` low while vdd is absent.
+     - Not built yet: the out-open stress transient at ss_cold and ff_hot (codes 1, 4, 63)
+       and the power-up with vddh up and vdd down. Listed in ``signoff/pending``.
+   * - R3
+     - critical
+     - When the matrix reverses a charged electrode, out starts at vddh + 1.0 V with the
+       sink at code 0, and a lone cascode would see 4.35 V.
+     - An hv guard device with its gate on vddh sits above the cascode.
+     - The sink bench runs both phases of the biphasic pulse at every corner. The stress
+       transient with the electrode precharged to 1.0 V and reversed at ff_hot is not built
+       yet and is listed in ``signoff/pending``.
+   * - R4
+     - major
+     - A Vref that scales as 1/(mu R) needs a 2.1 to 2.55:1 trim range across corners, more
+       than the ladder's 2.33:1, so ss_cold parts would stick at trim 63.
+     - I_0 from a Vgs/R reference feeds the ladder top in parallel with a replica unit, so
+       Vref tracks the units and only I_0's spread and mismatch remain. An hv diode clamps
+       node T below 1 V while the replica is off.
+     - The coverage bench (row ``trim_coverage``, at least 4 spare taps) at the three
+       corners. The crossings and the 30-sample mismatch run of the reference path are not
+       run yet and are listed.
+   * - R5
+     - major
+     - A model that runs its own trim search lands on the neighbouring tap whenever the true
+       current sits near a tap boundary, a 1% disagreement.
+     - The model is evaluated at the trim the transistor calibration chose.
+     - Not built yet: the Python model and its bench are listed in ``signoff/pending``.
+   * - R6
+     - major
+     - With vdd up first and a slow vddh ramp, a released reset lets the SAR run before
+       vddh is up, so cmp is constant and cal_done rises with a trim at an end.
+     - The controller waits for ``bias_ok`` and then 40 cycles. It also discards a result
+       of trim 0 or 63 and searches again with cal_done low.
+     - The controller testbench (stuck comparators never give cal_done). The sink variants
+       with both rail orders and vddh ramps of 1 us and 1 ms are the ``make review-ramps``
+       target, with results recorded below.
+   * - S1
+     - major
+     - With vdd up, reset released and vddh ramping over 1 ms, a bias_ok that needs only
+       half the bias current rises near vddh = 1.5 V. The 2.00 kohm resistor cannot carry
+       1 mA from there, every comparison says low, and the trim ends at 63, 44% high.
+     - ``bias_ok`` also needs calref above about 0.65 V, that is vddh above about 2.65 V,
+       where the sink can carry 1 mA through the resistor. The controller's retry of a
+       trim at an end is a second guard.
+     - The 1 ms vddh ramp variant of the sink bench (``make review-ramps``).
+   * - S2
+     - major
+     - The trim range is set by the passives-against-transistors crossings, which the three
+       corners never run. Slow transistors with low R and fast ones with high R spread I_0
+       about 1.65:1.
+     - Run the coverage bench at the crossings and keep four spare taps at each end.
+     - Not run yet. The crossings are listed in ``signoff/pending``.
+
+Recorded runs
+-------------
+
+The results of ``make review-ramps`` are entered here when it has been run. It has not been
+run for this revision.

@@ -1,0 +1,27 @@
+* Joitrim with vdd absent: vddh ramps up while the core rail stays at 0 V
+.include ip/joitrim_analog.spice
+
+vh vddh 0 pwl(0 0 10u {vddh})
+vd vdd 0 0
+vcal calref 0 pwl(0 0 10u {vddh-2.000})
+rsense vddh sense 2.00k
+rel sense out 1k
+
+* every logic input low, as an unpowered logic domain leaves it
+xip out sense calref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp bias_ok vddh vdd 0 joitrim_analog
+ccmp cmp 0 5f
+cok bias_ok 0 5f
+
+.control
+set num_threads=1
+option method=gear reltol=1e-3
+save v(xip.xloop.x) v(xip.t) v(xip.vref) i(vh)
+tran 10n 60u 0 50n
+meas tran m_x max v(xip.xloop.x)
+meas tran m_t max v(xip.t)
+meas tran m_vref max v(xip.vref)
+compose lv_all values $&m_x $&m_t $&m_vref
+let lv_max = vecmax(lv_all)
+echo "lv_max_v = $&lv_max"
+.endc
+.end
