@@ -15,9 +15,22 @@ Clamp leakage cut the loop gain
 The first cascode gate clamp was two diode-connected hv nMOS of 1 um by 1 um. They passed
 26 nA at tt and 128 nA at ff_hot with the gate at its normal 1.1 to 1.2 V, and against the
 amplifier's 200 Mohm output this dropped its gain at code 63 from 88 dB to 39 dB at ff_hot
-(X then 1.1 mV low, about 0.4% of full scale). The clamp devices are now 0.5 um by 4 um,
-which cuts the leakage about sixteen times. The clamp level with out open is not yet
-simulated (see the design review table, R2).
+(X then 1.1 mV low, about 0.4% of full scale). Devices of 0.5 um by 4 um cut the leakage
+about sixteen times, but see the next note.
+
+Diode clamp could not protect X
+-------------------------------
+With out opened for 2 us at code 1 and reconnected, X reached 2.68 V at ff_hot with the
+0.5 by 4 um clamp and 2.19 V with the 1 by 1 um one (stress bench). While out is open the
+amplifier winds the gate up to wherever the diodes carry its 20 uA, 2.56 V at ff_hot, and
+the cascode then lifts X on reconnection. No fixed diode stack works at every corner,
+because the hv thresholds move 0.17 V per device between ss_cold and ff_hot and the
+normal gate level moves with them. The clamp was replaced by a limiter referenced to X: a
+1/200 replica of the cascode on the same gate and source, fed 10 uA from bias_gen, whose
+drain falls once the cascode's Vgs would carry about 2 mA and turns on a pMOS that pulls
+the gate down. X then peaks at 0.68 V at ff_hot and 0.61 V at ss_cold. In regulation the
+pMOS is off, so it costs no loop gain. The replica carries 1/200 of the cascode current
+into X, a 0.5% gain error that calibration removes.
 
 Regulation amplifier gain at ff_hot
 -----------------------------------
@@ -67,3 +80,27 @@ Icarus `$isunknown` on a concatenation
 The controller testbench reported unknown outputs although every bit was known, because
 Icarus 13 can return 1 for `$isunknown` on a concatenation. The testbench now calls it on
 each port and ORs the results.
+
+Comparator kickback offset
+--------------------------
+The first StrongARM read -1 mV as +1 mV and needed 20 mV of overdrive. The tail and the
+internal nodes swing about 3 V through the input pair's gate capacitance, which kicks
+sense (behind 2 kohm) and calref (behind a lower impedance) by different amounts. A weak
+tail (1/8 um) and an 8/2 um pair leave about 1 to 2 mV of systematic offset at ff_hot with
+a 2 kohm and 1 kohm source, which is 0.1% of full scale at the sense pin and inside the
+comparator's share of the full-scale budget. Small kick-cancelling capacitors to clkb did
+nothing, because they inject at the edge while the harmful kick builds over 10 ns.
+
+Level shifter state with vdd absent
+-----------------------------------
+A plain cross-coupled level_up settled with out at 0.87 V when vddh ramped with vdd
+absent. A MIM capacitor from node a to vddh, one from out to ground, a weak pMOS pulling a
+up while out is low, and a keeper on b now hold out low at both ramp rates and every
+corner.
+
+DC operating points need gmin stepping
+--------------------------------------
+Every operating point of the whole analog top, and of the regulation loop alone, falls back
+to dynamic gmin stepping (about 3 s each), and nodesets on the latches did not change
+that. The DC benches therefore keep their operating points few: six for the trim search,
+then DC sweeps over code or trim, which continue from the previous point.

@@ -29,18 +29,23 @@ simulations of the schematic unless a row says otherwise.
      - critical
      - With out open at code 1 the amplifier drives the cascode gate towards vddh. On
        reconnection X follows to about 2 V for 0.45 us at ff_hot, twice the lv rating.
-     - The cascode gate is clamped by two diode-connected hv nMOS and pulled down unless
-       ``run`` is high, and ``level_up`` holds ``run`` low while vdd is absent.
-     - Not built yet: the out-open stress transient at ss_cold and ff_hot (codes 1, 4, 63)
-       and the power-up with vddh up and vdd down. Listed in ``signoff/pending``.
+     - The plan's fixed gate clamp near 1.8 V was tried and failed (X reached 2.68 V at
+       ff_hot, see the design notes). The gate is now limited relative to X by a 1/200
+       replica of the cascode that turns on a pMOS pull-down once the cascode's Vgs would
+       carry about 2 mA. The gate is also pulled down unless ``run`` is high, and
+       ``level_up`` holds ``run`` low while vdd is absent.
+     - Rows ``out_open`` (stress bench: out open 2 us at codes 1, 4 and 63 at ss_cold and
+       ff_hot, highest V(X) at most 1.32 V) and ``vdd_absent`` (absent bench: vddh ramped
+       with vdd at 0 V, highest of X, T and Vref at most 1.32 V, every corner).
    * - R3
      - critical
      - When the matrix reverses a charged electrode, out starts at vddh + 1.0 V with the
        sink at code 0, and a lone cascode would see 4.35 V.
      - An hv guard device with its gate on vddh sits above the cascode.
-     - The sink bench runs both phases of the biphasic pulse at every corner. The stress
-       transient with the electrode precharged to 1.0 V and reversed at ff_hot is not built
-       yet and is listed in ``signoff/pending``.
+     - The sink bench runs both phases of the biphasic pulse at every corner. Row
+       ``reversal`` (reversal bench at ff_hot: electrode precharged to 1.0 V and reversed
+       onto out at code 0, then code 63) holds the guard's and cascode's drain-source and
+       drain-gate voltages to 3.6 V. Drain-bulk junctions are not checked.
    * - R4
      - major
      - A Vref that scales as 1/(mu R) needs a 2.1 to 2.55:1 trim range across corners, more
@@ -48,9 +53,9 @@ simulations of the schematic unless a row says otherwise.
      - I_0 from a Vgs/R reference feeds the ladder top in parallel with a replica unit, so
        Vref tracks the units and only I_0's spread and mismatch remain. An hv diode clamps
        node T below 1 V while the replica is off.
-     - The coverage bench (row ``trim_coverage``, at least 4 spare taps) at the three
-       corners. The crossings and the 30-sample mismatch run of the reference path are not
-       run yet and are listed.
+     - The coverage bench (row ``trim_coverage``: code 63 at every trim, at least 4 spare
+       taps at the calibrated trim) at the three corners. The crossings and the 30-sample
+       mismatch run of the reference path are not run yet and are listed.
    * - R5
      - major
      - A model that runs its own trim search lands on the neighbouring tap whenever the true

@@ -1,15 +1,18 @@
-* cascode: guard, cascode, gate clamp and run pull-down
+* cascode: guard, cascode, gate limiter and run pull-down
 
-.subckt cascode out x cg run_b vddh vss
+.subckt cascode out x cg run_b ilim vddh vss
 
 * Gate on vddh: with out up to vddh + 1.0 V no hv device sees more than about 2.3 V.
 xguard out vddh mid vss sg13_hv_nmos w=200u l=0.45u ng=20 $ deep triode, about 20 mV at 1 mA
 
 xcas mid cg x vss sg13_hv_nmos w=200u l=0.45u ng=20 $ gm/ID 9 at 1 mA ff_hot, Vdsat 0.2 V
 
-* clamp near 1.8 V, so X stays under 1.1 V with out open
-xcl1 cg cg cl vss sg13_hv_nmos w=0.5u l=4u $ long and narrow: nA leakage at the normal gate level
-xcl2 cl cl vss vss sg13_hv_nmos w=0.5u l=4u
+* Gate limiter: a 1/200 replica of the cascode on the same Vgs, fed 10 uA from the bias.
+* Once the cascode's Vgs would carry more than about 2 mA the replica wins, ilim falls and
+* the pMOS pulls cg down, so cg stays about one Vgs above X while out is open and X cannot
+* be lifted far on reconnection. In regulation ilim sits near vddh and the pMOS is off.
+xrep ilim cg x vss sg13_hv_nmos w=1u l=0.45u $ 1/200 of the cascode, same density
+xlim vss ilim cg cg sg13_hv_pmos w=4u l=0.45u $ own well on cg, no body effect
 
 * Held low unless run, so an unpowered logic domain leaves the sink off.
 xpd cg run_b vss vss sg13_hv_nmos w=2u l=0.45u $ sinks well over reg_amp's output current

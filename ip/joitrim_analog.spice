@@ -3,7 +3,7 @@
 * Regulation loop: the array, its wiring, the drivers, the cascode and the amplifier.
 * The sense line reaches the amplifier through sense_out and sense_in, which the top joins,
 * so the loop bench can open it.
-.subckt joitrim_loop out vref sense_out sense_in iamp t code0 code1 code2 code3 code4 code5
+.subckt joitrim_loop out vref sense_out sense_in iamp ilim t code0 code1 code2 code3 code4 code5
 + run_b vddh vdd vss
 
 xdrv code0 code1 code2 code3 code4 code5 g0 g1 g2 g3 g4 g5 vdd vss code_driver
@@ -32,7 +32,7 @@ xwforce x xc Rparasitic r=0.5
 * Kelvin sense from the centroid
 xwsense xc sense_out Rparasitic r=20
 
-xcas out x cg run_b vddh vss cascode
+xcas out x cg run_b ilim vddh vss cascode
 xamp vref sense_in cg iamp vddh vss reg_amp
 
 * wire loads
@@ -48,8 +48,8 @@ xcw5 out vss cparasitic c=200f
 .subckt joitrim_analog out sense calref trim0 trim1 trim2 trim3 trim4 trim5
 + code0 code1 code2 code3 code4 code5 cmp_clk run cmp bias_ok vddh vdd vss
 
-xloop out vref xs xs iamp t code0 code1 code2 code3 code4 code5 run_b vddh vdd vss joitrim_loop
-xbias t iamp calref ok_h vddh vss bias_gen
+xloop out vref xs xs iamp ilim t code0 code1 code2 code3 code4 code5 run_b vddh vdd vss joitrim_loop
+xbias t iamp ilim calref ok_h vddh vss bias_gen
 xladder t vref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_ladder
 
 xshift_clk cmp_clk clk_h clk_hb vdd vddh vss level_up

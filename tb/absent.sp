@@ -1,8 +1,8 @@
-* Joitrim with vdd absent: vddh ramps up while the core rail stays at 0 V
+* Joitrim with vdd absent: vddh ramps up first, the core rail only at 40 us
 .include ip/joitrim_analog.spice
 
 vh vddh 0 pwl(0 0 10u {vddh})
-vd vdd 0 0
+vd vdd 0 pwl(0 0 40u 0 50u {vdd})
 vcal calref 0 pwl(0 0 10u {vddh-2.000})
 rsense vddh sense 2.00k
 rel sense out 1k
@@ -16,7 +16,7 @@ cok bias_ok 0 5f
 set num_threads=1
 option method=gear reltol=1e-3
 save v(xip.xloop.x) v(xip.t) v(xip.vref) i(vh)
-tran 10n 60u 0 50n
+tran 10n 70u 0 50n
 meas tran m_x max v(xip.xloop.x)
 meas tran m_t max v(xip.t)
 meas tran m_vref max v(xip.vref)

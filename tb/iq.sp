@@ -2,8 +2,7 @@
 .include tb/dc_fixture.inc
 
 .control
-let ih = 0
-let il = 0
+let vlogic = @vd[dc]
 .include tb/trim_search.inc
 
 alter rcal = 2.00k

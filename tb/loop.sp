@@ -9,7 +9,7 @@ vout outs 0 {vddh-1.5}
 rout outs out 1k
 
 * Vref from the ladder at mid trim, as in calibration
-xbias t iamp calref ok vddh 0 bias_gen
+xbias t iamp ilim calref ok vddh 0 bias_gen
 vcal calref 0 {vddh-2.000}
 xladder t vref t0 t1 t2 t3 t4 t5 vdd 0 trim_ladder
 vt0 t0 0 0
@@ -20,21 +20,10 @@ vt4 t4 0 0
 vt5 t5 0 {vdd}
 
 vrun run_b 0 0
-vc0 c0_s 0 {vdd}
-vc1 c1_s 0 {vdd}
-vc2 c2_s 0 {vdd}
-vc3 c3_s 0 {vdd}
-vc4 c4_s 0 {vdd}
-vc5 c5_s 0 {vdd}
-rc0 c0_s c0 1k
-rc1 c1_s c1 1k
-rc2 c2_s c2 1k
-rc3 c3_s c3 1k
-rc4 c4_s c4 1k
-rc5 c5_s c5 1k
+.include tb/code_source.inc
 
 * probe: closed at DC through 1 GH, driven at AC through 1 F
-xloop out vref sense_out sense_in iamp t c0 c1 c2 c3 c4 c5 run_b vddh vdd 0 joitrim_loop
+xloop out vref sense_out sense_in iamp ilim t c0 c1 c2 c3 c4 c5 run_b vddh vdd 0 joitrim_loop
 lprobe sense_out sense_in 1g
 cprobe sense_in inj 1
 vinj inj 0 dc 0 ac 1
@@ -42,11 +31,7 @@ vinj inj 0 dc 0 ac 1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-let vlogic = @vd[dc]
 let code = 1
-let rest = 0
-let bit = 0
-let level = 0
 let pm = 0
 let worst = 360
 let worst_code = 0
@@ -55,7 +40,7 @@ let phase_unity = 0
 let f_unity = 0
 
 while code < 64
-.include tb/apply_code.inc
+  alter vcode dc = $&code
   ac dec 20 1k 1g
   let gain = -v(sense_out) / v(sense_in)
   meas ac f_unity when vdb(gain)=0 fall=1

@@ -27,9 +27,11 @@ meas tran m_guard_gd max guard_gd
 meas tran m_cas_ds max cas_ds
 meas tran m_cas_gd max cas_gd
 meas tran m_out max v(out)
+meas tran m_x max v(xip.xloop.x)
 compose hv_all values $&m_guard_ds $&m_guard_gd $&m_cas_ds $&m_cas_gd
 let hv_max = vecmax(hv_all)
 echo "out_start_v = $&m_out"
 echo "hv_max_v = $&hv_max"
+echo "x_max_v = $&m_x"
 .endc
 .end

@@ -2,8 +2,17 @@
 .include ip/joitrim_analog.spice
 .include rtl/joitrim_ctrl_cosim.spice
 
-* rails and reset; the review variants move these
-.param vdd_delay=0 vdd_ramp=10u vddh_delay=0 vddh_ramp=10u t_rst=15u
+* rails and reset; power selects the order for the review runs
+* 0: both rails over 10 us, reset at 15 us
+* 1: vdd first, reset with it, vddh ramped over 1 ms from 20 us
+* 2: vdd first, reset with it, vddh ramped over 1 us at 20 us
+* 3: vddh first over 1 us, vdd at 20 us and reset with it
+.param power=0
+.param vdd_delay={power==3 ? 20u : 0}
+.param vdd_ramp=10u
+.param vddh_delay={power==1 || power==2 ? 20u : 0}
+.param vddh_ramp={power==1 ? 1m : (power==0 ? 10u : 1u)}
+.param t_rst={power==3 ? 35u : 15u}
 vh vddh 0 pwl(0 0 {vddh_delay} 0 {vddh_delay+vddh_ramp} {vddh})
 vd vdd 0 pwl(0 0 {vdd_delay} 0 {vdd_delay+vdd_ramp} {vdd})
 
@@ -66,38 +75,54 @@ cel ec e2 100n
 rleak1 e1 vddh 10meg
 rleak2 e2 vddh 10meg
 
-.tran 5n {t_end} 0 20n
-
-* figures
-.meas tran t_done when v(cal_done)={vdd/2} rise=1
-.meas tran i_fs avg i(vout) from={t_fs0} to={t_fs1}
-.meas tran q_first integ i(vout) from={t_p1} to={t_p1_off}
-.meas tran q_second integ i(vout) from={t_p2} to={t_p2+t_phase+2u}
-.meas tran tr0 find v(trim0) at={t_fs1}
-.meas tran tr1 find v(trim1) at={t_fs1}
-.meas tran tr2 find v(trim2) at={t_fs1}
-.meas tran tr3 find v(trim3) at={t_fs1}
-.meas tran tr4 find v(trim4) at={t_fs1}
-.meas tran tr5 find v(trim5) at={t_fs1}
-.meas tran rst_rise when v(rst_n)={vdd/2} rise=1
-.meas tran x_peak max v(xip.xloop.x)
+* schedule times for the control section, which cannot read parameters
+vt_fs0 sched_fs0 0 {t_fs0}
+vt_fs1 sched_fs1 0 {t_fs1}
+vt_p1 sched_p1 0 {t_p1}
+vt_p1_off sched_p1_off 0 {t_p1_off}
+vt_p2 sched_p2 0 {t_p2}
+vt_p2_end sched_p2_end 0 {t_p2+t_phase+2u}
+vt_end sched_end 0 {t_end}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-save v(vdd) v(rst_n) v(cal_done) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xip.xloop.x)
-run
+let t_fs0 = @vt_fs0[dc]
+let t_fs1 = @vt_fs1[dc]
+let t_p1 = @vt_p1[dc]
+let t_p1_off = @vt_p1_off[dc]
+let t_p2 = @vt_p2[dc]
+let t_p2_end = @vt_p2_end[dc]
+let t_end = @vt_end[dc]
 
-let cal_time = (t_done - rst_rise) * 1e6
+save v(vdd) v(rst_n) v(cal_done) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xip.xloop.x)
+tran 5n $&t_end 0 20n
+
+meas tran m_vdd find v(vdd) at=$&t_fs1
+meas tran m_rst when v(rst_n)=0.5 rise=1
+meas tran m_done when v(cal_done)=0.5 rise=1
+meas tran m_fs avg i(vout) from=$&t_fs0 to=$&t_fs1
+meas tran m_first integ i(vout) from=$&t_p1 to=$&t_p1_off
+meas tran m_second integ i(vout) from=$&t_p2 to=$&t_p2_end
+meas tran m_x max v(xip.xloop.x)
+meas tran m_t0 find v(trim0) at=$&t_fs1
+meas tran m_t1 find v(trim1) at=$&t_fs1
+meas tran m_t2 find v(trim2) at=$&t_fs1
+meas tran m_t3 find v(trim3) at=$&t_fs1
+meas tran m_t4 find v(trim4) at=$&t_fs1
+meas tran m_t5 find v(trim5) at=$&t_fs1
+
+let cal_time = (m_done - m_rst) * 1e6
 echo "cal_time_us = $&cal_time"
-let fs_error = (-i_fs / 1m - 1) * 100
+let fs_error = (-m_fs / 1m - 1) * 100
 echo "fs_error_pct = $&fs_error"
-let phase_error = (-q_first / 100n - 1) * 100
+let phase_error = (-m_first / 100n - 1) * 100
 echo "phase_error_pct = $&phase_error"
-let phase_error = (-q_second / 100n - 1) * 100
+let phase_error = (-m_second / 100n - 1) * 100
 echo "phase_error_pct = $&phase_error"
-let half = 0.6
-let trim_code = (tr0 gt half) + 2 * (tr1 gt half) + 4 * (tr2 gt half) + 8 * (tr3 gt half) + 16 * (tr4 gt half) + 32 * (tr5 gt half)
+let half = m_vdd / 2
+let trim_code = (m_t0 gt half) + 2 * (m_t1 gt half) + 4 * (m_t2 gt half) + 8 * (m_t3 gt half) + 16 * (m_t4 gt half) + 32 * (m_t5 gt half)
 echo "trim = $&trim_code"
+echo "x_max_v = $&m_x"
 .endc
 .end

@@ -7,7 +7,8 @@ vd vdd 0 {vdd}
 vcal calref 0 pwl(0 0 {ramp_us*1u} {vddh-2.000})
 
 * loads: the ladder and replica on T, the amplifier's bias input on iamp
-xbias i0 iamp calref ok vddh 0 bias_gen
+xbias i0 iamp ilim calref ok vddh 0 bias_gen
+rlim ilim 0 100k
 vi0 i0 t 0
 xladder t vref 0 0 0 0 0 vdd vdd 0 trim_ladder
 xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t 0 vdd 0 unit_array
