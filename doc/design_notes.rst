@@ -104,3 +104,34 @@ Every operating point of the whole analog top, and of the regulation loop alone,
 to dynamic gmin stepping (about 3 s each), and nodesets on the latches did not change
 that. The DC benches therefore keep their operating points few: six for the trim search,
 then DC sweeps over code or trim, which continue from the previous point.
+
+Electrode discharged through the sink before the step
+-----------------------------------------------------
+The step bench first settled in 9.8 us at ff_hot and delivered only 0.17 mA. Its electrode
+capacitor had only a 100 Mohm path to set its DC point, and at code 0 the off units' leakage
+at 85 C pulled out down to X through the cascode, so the capacitor started charged to
+-3.4 V and starved the sink. The capacitor now starts discharged (`.ic` at vddh), and the
+step settles in 0.26 us at ff_hot.
+
+Two analyses with d_cosim
+-------------------------
+A sink deck with `.tran` and `.meas` lines in the netlist and `run` in its control section
+ran the transient twice in batch mode, and the second run left the co-simulation with no
+ports ("mismatched XSPICE/co-simulator input counts: 10/0"), so every sink figure was lost.
+The sink deck now runs one `tran` from its control section and measures there, reading its
+schedule from sources whose values are the schedule's parameters.
+
+Limiter node stalled the transient
+----------------------------------
+With the gate limiter in, the sink transient crawled at 0.1 ns steps from 100.5 us on, with
+no node visibly moving. The replica's drain (ilim) is a high-impedance node with almost no
+capacitance, and it held the solver's step down. A 0.1 pF MIM capacitor from ilim to vddh
+removed the stall (the first 102 us then took 2.2 minutes) and still lets the limiter act
+within about 10 ns.
+
+X floated up with vdd absent
+----------------------------
+With vdd at 0 V and vddh ramping over 10 us, X reached 1.52 V at ss_cold (absent bench).
+Every unit is off then and the cascode gate is held low, so X had no path to ground and the
+ramp coupled it up through the cascode's capacitance. An hv nMOS on X driven by run_b now
+holds it low whenever run is low, and the highest lv terminal is then node T at 0.90 V.

@@ -14,7 +14,15 @@ xcas mid cg x vss sg13_hv_nmos w=200u l=0.45u ng=20 $ gm/ID 9 at 1 mA ff_hot, Vd
 xrep ilim cg x vss sg13_hv_nmos w=1u l=0.45u $ 1/200 of the cascode, same density
 xlim vss ilim cg cg sg13_hv_pmos w=4u l=0.45u $ own well on cg, no body effect
 
+* The replica's drain is a high-impedance node. Bare, it stalled the whole-circuit transient
+* at 0.1 ns steps, so it gets 0.1 pF to vddh, which still lets it fall in about 10 ns.
+xcil ilim vddh cap_cmim w=8u l=8u
+
 * Held low unless run, so an unpowered logic domain leaves the sink off.
 xpd cg run_b vss vss sg13_hv_nmos w=2u l=0.45u $ sinks well over reg_amp's output current
+
+* X has no other path to ground while every unit is off, and the vddh ramp couples it up
+* through the cascode, so it is held low too.
+xpdx x run_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends cascode
