@@ -135,3 +135,13 @@ With vdd at 0 V and vddh ramping over 10 us, X reached 1.52 V at ss_cold (absent
 Every unit is off then and the cascode gate is held low, so X had no path to ground and the
 ramp coupled it up through the cascode's capacitance. An hv nMOS on X driven by run_b now
 holds it low whenever run is low, and the highest lv terminal is then node T at 0.90 V.
+
+Whole-circuit transient stalled at ff_hot
+-----------------------------------------
+At ff_hot the sink transient crawled at 0.15 ns steps from 42 us on, during the settling
+wait, with no node visibly moving. Relaxing the step-control tolerance (trtol) did not help.
+With abstol = 100 pA and vntol = 10 uV the stall went, but ss_cold then stopped with
+"timestep too small" at 80.5 us. With abstol = 100 pA alone (vntol at its default) the sink
+ran to the end at all three corners in about 5 minutes each, as it did with chgtol raised
+to 0.1 pC. The sink bench uses abstol = 100 pA, far below any current that its figures
+depend on.

@@ -86,7 +86,7 @@ vt_end sched_end 0 {t_end}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+option method=gear reltol=1e-3 abstol=1e-10
 let t_fs0 = @vt_fs0[dc]
 let t_fs1 = @vt_fs1[dc]
 let t_p1 = @vt_p1[dc]
