@@ -26,11 +26,10 @@ amplifier winds the gate up to wherever the diodes carry its 20 uA, 2.56 V at ff
 the cascode then lifts X on reconnection. No fixed diode stack works at every corner,
 because the hv thresholds move 0.17 V per device between ss_cold and ff_hot and the
 normal gate level moves with them. The clamp was replaced by a limiter referenced to X: a
-1/200 replica of the cascode on the same gate and source, fed 10 uA from bias_gen, whose
-drain falls once the cascode's Vgs would carry about 2 mA and turns on a pMOS that pulls
-the gate down. X then peaks at 0.68 V at ff_hot and 0.61 V at ss_cold. In regulation the
-pMOS is off, so it costs no loop gain. The replica carries 1/200 of the cascode current
-into X, a 0.5% gain error that calibration removes.
+small replica of the cascode on the same gate and source, fed from bias_gen, whose drain
+falls once the cascode's Vgs would carry a few mA and turns on a pMOS that pulls the gate
+down. X then peaks at 0.61 V at ff_hot and 0.55 V at ss_cold. In regulation the pMOS is
+off, so it costs no loop gain.
 
 Regulation amplifier gain at ff_hot
 -----------------------------------
@@ -145,3 +144,15 @@ With abstol = 100 pA and vntol = 10 uV the stall went, but ss_cold then stopped 
 ran to the end at all three corners in about 5 minutes each, as it did with chgtol raised
 to 0.1 pC. The sink bench uses abstol = 100 pA, far below any current that its figures
 depend on.
+
+Limiter replica cut the output resistance
+-----------------------------------------
+With the limiter's replica at 1/200 of the cascode, the output resistance at ff_hot fell to
+3.3 Mohm, under the 5 Mohm limit (CI run), and a 1/667 replica gave 1.5 Mohm at tt. The
+replica's current also flows into X, so when out moves and the loop trims the cascode's Vgs
+to hold X, the replica's share moves the other way and reaches out. Rout is then about
+(gm_cascode / gm_replica) r_o, and r_o of the L = 0.45 um cascode is only 4 kohm at 1 mA.
+The replica is now 0.15/4.5 um (about 1/8000) fed 0.4 uA, which gives 26 to 29 Mohm at the
+three corners. Removing the replica altogether gave 277 Mohm at tt. The DC difference of
+two operating points that the rout bench first used was within the solver's tolerance of
+such small currents, so the bench now takes Rout from a 10 Hz AC analysis.

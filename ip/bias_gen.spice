@@ -20,7 +20,7 @@ xmp3 i0 np vddh vddh sg13_hv_pmos w=40u l=4u ng=4 $ I_0 into node T, matched to 
 xmp4 nn np vddh vddh sg13_hv_pmos w=8u l=4u $ I/5 for the amplifier
 xmn4 nn nn vss vss sg13_hv_nmos w=4u l=2u
 xmn5 iamp nn vss vss sg13_hv_nmos w=4u l=2u $ 5 uA sunk from reg_amp
-xmp9 ilim np vddh vddh sg13_hv_pmos w=16u l=4u ng=2 $ 10 uA into the cascode gate limiter
+xmp9 ilim np vddh vddh sg13_hv_pmos w=0.6u l=4u $ about 0.4 uA into the cascode gate limiter
 
 * Regulation detector: xmn7 copies xmn1 and beats xmp6 (I/2) only while the core regulates.
 * While vddh is too low the core starves, na sits below Vgs and nd stays high.

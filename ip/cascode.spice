@@ -7,11 +7,11 @@ xguard out vddh mid vss sg13_hv_nmos w=200u l=0.45u ng=20 $ deep triode, about 2
 
 xcas mid cg x vss sg13_hv_nmos w=200u l=0.45u ng=20 $ gm/ID 9 at 1 mA ff_hot, Vdsat 0.2 V
 
-* Gate limiter: a 1/200 replica of the cascode on the same Vgs, fed 10 uA from the bias.
-* Once the cascode's Vgs would carry more than about 2 mA the replica wins, ilim falls and
+* Gate limiter: a 1/667 replica of the cascode on the same Vgs, fed 5 uA from the bias.
+* Once the cascode's Vgs would carry more than about 3 mA the replica wins, ilim falls and
 * the pMOS pulls cg down, so cg stays about one Vgs above X while out is open and X cannot
 * be lifted far on reconnection. In regulation ilim sits near vddh and the pMOS is off.
-xrep ilim cg x vss sg13_hv_nmos w=1u l=0.45u $ 1/200 of the cascode, same density
+xrep ilim cg x vss sg13_hv_nmos w=0.15u l=4.5u $ about 1/8000 of the cascode: its share of the X current divides Rout by no more than that ratio times r_o
 xlim vss ilim cg cg sg13_hv_pmos w=4u l=0.45u $ own well on cg, no body effect
 
 * The replica's drain is a high-impedance node. Bare, it stalled the whole-circuit transient
