@@ -156,3 +156,10 @@ The replica is now 0.15/4.5 um (about 1/8000) fed 0.4 uA, which gives 26 to 29 M
 three corners. Removing the replica altogether gave 277 Mohm at tt. The DC difference of
 two operating points that the rout bench first used was within the solver's tolerance of
 such small currents, so the bench now takes Rout from a 10 Hz AC analysis.
+
+Bias start-up run stopped at ss_cold
+------------------------------------
+The 1 ms vddh ramp of the start-up bench stopped at ss_cold with "timestep too small" at
+node nb of the bias core, 735 us into the ramp, after the limiter's bias branch was cut to
+0.4 uA (CI run). With abstol = 100 pA, as in the sink bench, all six start-up runs complete
+and the bias is within 2% at the end of every ramp.

@@ -30,13 +30,14 @@ simulations of the schematic unless a row says otherwise.
      - With out open at code 1 the amplifier drives the cascode gate towards vddh. On
        reconnection X follows to about 2 V for 0.45 us at ff_hot, twice the lv rating.
      - The plan's fixed gate clamp near 1.8 V was tried and failed (X reached 2.68 V at
-       ff_hot, see the design notes). The gate is now limited relative to X by a 1/200
-       replica of the cascode that turns on a pMOS pull-down once the cascode's Vgs would
-       carry about 2 mA. The gate is also pulled down unless ``run`` is high, and
+       ff_hot, see the design notes). The gate is now limited relative to X by a small
+       replica of the cascode (about 1/8000) that turns on a pMOS pull-down once the
+       cascode's Vgs would carry a few mA. An hv nMOS also holds X low unless ``run``. The gate is also pulled down unless ``run`` is high, and
        ``level_up`` holds ``run`` low while vdd is absent.
      - Rows ``out_open`` (stress bench: out open 2 us at codes 1, 4 and 63 at ss_cold and
        ff_hot, highest V(X) at most 1.32 V) and ``vdd_absent`` (absent bench: vddh ramped
-       with vdd at 0 V, highest of X, T and Vref at most 1.32 V, every corner).
+       with vdd at 0 V, highest of X, T and Vref at most 1.32 V, every corner) and
+       ``x_rating`` (highest V(X) over the whole sink bench, every corner).
    * - R3
      - critical
      - When the matrix reverses a charged electrode, out starts at vddh + 1.0 V with the
@@ -85,11 +86,54 @@ simulations of the schematic unless a row says otherwise.
      - The trim range is set by the passives-against-transistors crossings, which the three
        corners never run. Slow transistors with low R and fast ones with high R spread I_0
        about 1.65:1.
-     - Run the coverage bench at the crossings and keep four spare taps at each end.
-     - Not run yet. The crossings are listed in ``signoff/pending``.
+     - None yet. The crossing run below holds, but with one tap of margin at ss with bcs
+       passives before mismatch, so the case held for the plan and stays open.
+     - ``make crossings`` (the coverage bench at seven crossings, recorded below). The
+       30-sample mismatch run of the reference path is listed in ``signoff/pending``.
 
 Recorded runs
 -------------
 
-The results of ``make review-ramps`` are entered here when it has been run. It has not been
-run for this revision.
+Trim coverage at the crossings, from ``make crossings`` on the schematic (coverage bench,
+code 63 at every trim, no mismatch). The calibrated trim is the largest whose full-scale
+current is at most 1.000 mA, and the spare taps are its distance to the nearer end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, temperature, vdd, vddh, passives
+     - trim
+     - spare taps
+   * - ss_cold_bcs
+     - ss, 0 C, 1.08 V, 3.0 V, bcs
+     - 5
+     - 5
+   * - ff_hot_wcs
+     - ff, 85 C, 1.32 V, 3.6 V, wcs
+     - 56
+     - 7
+   * - ss_hot
+     - ss, 85 C, 1.08 V, 3.0 V, wcs
+     - 43
+     - 20
+   * - ff_cold
+     - ff, 0 C, 1.32 V, 3.6 V, bcs
+     - 27
+     - 27
+   * - ff_hot_low
+     - ff, 85 C, 1.08 V, 3.0 V, bcs
+     - 40
+     - 23
+   * - tt_wcs
+     - tt, 27 C, 1.2 V, 3.3 V, wcs
+     - 41
+     - 22
+   * - tt_bcs
+     - tt, 27 C, 1.2 V, 3.3 V, bcs
+     - 22
+     - 22
+
+These were run before the limiter replica was made smaller, which moves full scale by
+well under one tap. The rail-order variants of the sink bench (``make review-ramps``) are
+RAMPS_STATUS

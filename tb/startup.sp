@@ -19,7 +19,7 @@ ccg cg 0 1p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 abstol=1e-10
 save i(vi0) v(ok)
 run
 let ibias = i(vi0)

@@ -33,27 +33,35 @@ only has to cover the spread of I_0 = Vgs/R and the mismatch of the reference pa
 
 ## Results
 
-All figures are from simulations of the schematic (no block is drawn yet), by
-`signoff sim signoff/joitrim.toml BENCH --corner tt`. The other corners are in the CI run's
-report, `build/signoff/joitrim/report.json`.
+All figures are from simulations of the schematic (no block is drawn yet), from the
+`signoff run signoff/joitrim.toml` that `.ci/run` made on a clean clone. Each row names its
+bench in `tb/`. DNL and INL are the worst of 30 mismatch samples at each corner.
 
-| row | figure | limit | tt | run |
-|---|---|---|---|---|
-| function_tt | charge error of each 100 us phase | ±2.5% | RESULT_PHASE | sink |
-| fs_error | full-scale error after calibration | ±2.5% | RESULT_FS | sink |
-| calibration_time | reset release to cal_done | ≤ 100 us | RESULT_CAL | sink |
-| dnl | largest DNL, 30 mismatch samples | ≤ 0.5 LSB | RESULT_DNL | linearity |
-| inl | largest INL, 30 mismatch samples | ≤ 0.75 LSB | RESULT_INL | linearity |
-| compliance | I(0.6 V)/I(2.0 V) - 1 | ≤ 1% | RESULT_COMPLIANCE | compliance |
-| output_resistance | at full scale, 1.0 V | ≥ 5 Mohm | RESULT_ROUT | rout |
-| phase_margin | least over codes 1 to 63 | ≥ 55 deg | RESULT_PM | loop |
-| settling | code 0 to 63, within 1% | ≤ 2 us | RESULT_SETTLE | step |
-| quiescent | vddh plus vdd, sunk current excluded | ≤ 300 uA | RESULT_IQ | iq |
-| bias_startup | after a 1 us / 1 ms vddh ramp | ≤ 20 us | RESULT_STARTUP | startup |
-| trim_coverage | spare taps at the calibrated trim | ≥ 4 | RESULT_COVERAGE | coverage |
+| row | figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| function_tt, function | charge error of each 100 us phase | ±2.5% | -0.85, -0.85% | -0.91, -0.91% | -0.40, -0.36% | sink |
+| fs_error | full-scale error after calibration | ±2.5% | -0.74% | -0.78% | -0.37% | sink |
+| calibration_time | reset release to cal_done | ≤ 100 us | 66.5 us | 66.5 us | 66.5 us | sink |
+| | calibrated trim | | 31 | 28 | 38 | sink |
+| dnl | largest DNL, 90 samples | ≤ 0.5 LSB | | 0.088 LSB (worst) | | linearity |
+| inl | largest INL, 90 samples | ≤ 0.75 LSB | | 0.088 LSB (worst) | | linearity |
+| compliance | I(0.6 V)/I(2.0 V) - 1 | ≤ 1% | 0.0060% | 0.0045% | 0.0063% | compliance |
+| output_resistance | at full scale, 1.0 V | ≥ 5 Mohm | 29.4 Mohm | 28.5 Mohm | 26.4 Mohm | rout |
+| phase_margin | least over codes 1 to 63 | ≥ 55 deg | 71.3 deg | 72.4 deg | 69.8 deg | loop |
+| settling | code 0 to 63, within 1% | ≤ 2 us | 0.21 to 0.24 us over the corners | | | step |
+| quiescent | vddh plus vdd, sunk current excluded | ≤ 300 uA | 164 uA | | | iq |
+| bias_startup | after a 1 us and a 1 ms vddh ramp | ≤ 20 us | 0 us | 0 us | 0 us | startup |
+| trim_coverage | spare taps at the calibrated trim | ≥ 4 | 25 to 31 over the corners | | | coverage |
+| out_open | highest V(X), out reopened at codes 1, 4, 63 | ≤ 1.32 V | | 0.61 V at most over both corners | | stress |
+| x_rating | highest V(X) over the sink bench | ≤ 1.32 V | 0.76 V | 0.65 V | 0.73 V | sink |
+| vdd_absent | highest lv terminal, vdd absent | ≤ 1.32 V | | 0.90 V (worst) | | absent |
+| reversal | guard and cascode Vds, Vdg | ≤ 3.6 V | | | 2.72 V | reversal |
 
-The sink bench calibrated to trim RESULT_TRIM at tt. What is not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+The bias start-up figures come from `signoff sim signoff/joitrim.toml startup` after its
+tolerance change, and the CI run repeats them. Not built yet, and listed in
+`signoff/pending`: the Python model (model_agreement and the stretch row model_yield), the
+controller's OpenROAD flow rows, the array layout and extraction, the planted faults, and
+some of the crossing and rail-order runs.
 
 ## Blocks
 
