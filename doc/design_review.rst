@@ -80,7 +80,9 @@ simulations of the schematic unless a row says otherwise.
      - ``bias_ok`` also needs calref above about 0.65 V, that is vddh above about 2.65 V,
        where the sink can carry 1 mA through the resistor. The controller's retry of a
        trim at an end is a second guard.
-     - The 1 ms vddh ramp variant of the sink bench (``make review-ramps``).
+     - The 1 ms vddh ramp variant of the sink bench (``make review-ramps``, power 1),
+       recorded below: cal_done waits until vddh is up, and the trim and full-scale error
+       equal those of the normal sequence.
    * - S2
      - major
      - The trim range is set by the passives-against-transistors crossings, which the three
@@ -135,5 +137,51 @@ current is at most 1.000 mA, and the spare taps are its distance to the nearer e
      - 22
 
 These were run before the limiter replica was made smaller, which moves full scale by
-well under one tap. The rail-order variants of the sink bench (``make review-ramps``) are
-RAMPS_STATUS
+well under one tap.
+
+Rail orders, from ``make review-ramps`` on the schematic at tt (sink bench, reset released
+with vdd at 15 us, or at 35 us when vdd comes second). Calibration time is counted from the
+reset release, so it includes the wait for vddh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - power
+     - sequence
+     - cal_done after reset
+     - trim
+     - full-scale error
+     - phase errors
+     - highest V(X)
+   * - 0
+     - both rails over 10 us (the CI sink run)
+     - 66.5 us
+     - 31
+     - -0.74%
+     - -0.85%, -0.85%
+     - 0.76 V
+   * - 1
+     - vdd first, vddh over 1 ms from 20 us
+     - 873.5 us
+     - 31
+     - -0.74%
+     - -0.85%, -0.84%
+     - 0.76 V
+   * - 2
+     - vdd first, vddh over 1 us at 20 us
+     - 71.5 us
+     - 31
+     - -0.74%
+     - -0.85%, -0.84%
+     - 0.76 V
+   * - 3
+     - vddh first over 1 us, vdd at 20 us
+     - 66.5 us
+     - 31
+     - -0.74%
+     - -0.85%, -0.85%
+     - 0.76 V
+
+With the 1 ms ramp, bias_ok rises when vddh passes about 2.65 V (at about 822 us) and the
+search ends 66 us later, so the trim is the same as with both rails up. These variants have
+not been run at ss_cold or ff_hot.

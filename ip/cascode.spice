@@ -16,13 +16,13 @@ xlim vss ilim cg cg sg13_hv_pmos w=4u l=0.45u $ own well on cg, no body effect
 
 * The replica's drain is a high-impedance node. Bare, it stalled the whole-circuit transient
 * at 0.1 ns steps, so it gets 0.1 pF to vddh, which still lets it fall in about 10 ns.
-xcil ilim vddh cap_cmim w=8u l=8u
+xcil ilim vddh cap_cmim w=8u l=8u $ 0.1 pF
 
 * Held low unless run, so an unpowered logic domain leaves the sink off.
 xpd cg run_b vss vss sg13_hv_nmos w=2u l=0.45u $ sinks well over reg_amp's output current
 
 * X has no other path to ground while every unit is off, and the vddh ramp couples it up
 * through the cascode, so it is held low too.
-xpdx x run_b vss vss sg13_hv_nmos w=1u l=0.45u
+xpdx x run_b vss vss sg13_hv_nmos w=1u l=0.45u $ only has to beat leakage
 
 .ends cascode
