@@ -7,7 +7,7 @@ xguard out vddh mid vss sg13_hv_nmos w=200u l=0.45u ng=20 $ deep triode, about 2
 
 xcas mid cg x vss sg13_hv_nmos w=200u l=0.45u ng=20 $ gm/ID 9 at 1 mA ff_hot, Vdsat 0.2 V
 
-* Gate limiter: a 1/667 replica of the cascode on the same Vgs, fed 5 uA from the bias.
+* Gate limiter: a 1/8000 replica of the cascode on the same Vgs, fed 0.4 uA from the bias.
 * Once the cascode's Vgs would carry more than about 3 mA the replica wins, ilim falls and
 * the pMOS pulls cg down, so cg stays about one Vgs above X while out is open and X cannot
 * be lifted far on reconnection. In regulation ilim sits near vddh and the pMOS is off.
