@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 
 .PHONY: all tables test sink review-ramps crossings generated clean
 
-all: rtl tables
+all: rtl tables layout
 
 tables: build/tables/gmid.csv
 
@@ -13,6 +13,7 @@ build/tables/gmid.csv: scripts/tables.py
 	$(PYTHON) scripts/tables.py --out build/tables
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # generated netlists are committed; this checks they match their generators
 generated:
@@ -20,7 +21,7 @@ generated:
 	$(PYTHON) scripts/gen_trim_ladder.py
 	git diff --exit-code ip/unit_array.spice ip/trim_ladder.spice
 
-test: rtl logic generated
+test: rtl logic generated layout-generated
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 

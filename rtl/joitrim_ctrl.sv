@@ -1,9 +1,9 @@
-// joitrim_ctrl: power-up Vref trim search and stimulus code multiplexer.
-// Once the synchronised bias_ok is seen we hold the DAC at full scale, let the loop
-// settle for 40 clocks and run a 6-bit SAR on trim, four clocks per bit with the
-// comparator clocked in the last one. A result stuck at either end of the range is
-// thrown away and the search repeats. After a good result cal_done is set and
-// code_dac follows code without a clock.
+// joitrim_ctrl: power-up trim of Vref and the stimulus code multiplexer.
+// After reset we raise run with the DAC at zero and wait until bias, calref headroom and
+// vdd-good have held together for the settle count. A range check at trim 63 and trim 0
+// then comes ahead of a 6-bit SAR on trim, both with the DAC at full scale, and a lost
+// condition aborts them. The trim found is held until the next reset, and a later loss of
+// bias or vdd only parks the sink until both have been back for the resume count.
 
 `timescale 1ns / 1ps
 
@@ -11,114 +11,241 @@ module joitrim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       bias_ok,
+  input  logic       head_ok,
+  input  logic       vdd_ok,
+  input  logic       run_ok,
   input  logic       cmp,
   input  logic [5:0] code,
   output logic       cal_done,
+  output logic       cal_fail,
   output logic [5:0] trim,
   output logic [5:0] code_dac,
   output logic       cmp_clk,
   output logic       run
 );
 
-  localparam logic [5:0] TRIM_FIRST = 6'b100000;
-  localparam logic [5:0] SETTLE_CYCLES = 6'd40;
+  localparam int SETTLE_CYCLES = 40;
+  localparam int RESUME_CYCLES = 20;
 
-  typedef enum logic [1:0] {
-    IDLE,
-    SETTLE,
+  // The wait for the start conditions must outlast the slowest vddh ramp (about 4 ms)
+  // and the settle count after it.
+  localparam int TIMEOUT_CYCLES = 4096;
+
+  // A condition lost just before the last decision reaches the state machine up to three
+  // clocks later, so the result is only taken after three more clocks in good condition.
+  localparam int CONFIRM_CYCLES = 3;
+
+  localparam logic [5:0] TRIM_RESET = 6'd0;
+  localparam logic [5:0] TRIM_MSB = 6'b100000;
+
+  localparam int WAIT_BITS = $clog2(TIMEOUT_CYCLES);
+  localparam logic [WAIT_BITS-1:0] WAIT_LAST = WAIT_BITS'(TIMEOUT_CYCLES - 1);
+  localparam logic [5:0] SETTLE_LAST = 6'(SETTLE_CYCLES - 1);
+  localparam logic [5:0] RESUME_LAST = 6'(RESUME_CYCLES - 1);
+  localparam logic [5:0] CONFIRM_LAST = 6'(CONFIRM_CYCLES - 1);
+
+  typedef enum logic [3:0] {
+    WAIT,
+    CHECK_HIGH,
+    CHECK_LOW,
     SEARCH,
-    DONE
+    CONFIRM,
+    DONE,
+    PARK,
+    RESUME,
+    FAIL
   } state_t;
 
-  state_t     state;
-  logic [1:0] bias_sync;
-  logic [5:0] settle_count;
-  logic [1:0] phase;
-  logic [5:0] trial;
-  logic [5:0] kept;
+  state_t     state, state_next;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic [3:0] sample, seen;
+  logic       start_ok, powered, run_seen, measuring;
+  logic       full_scale;
+  logic [1:0] phase, phase_next;
+  logic [5:0] trial, trial_next;
+  logic [5:0] trim_next, kept;
+  logic       retried, retried_next;
+  logic [WAIT_BITS-1:0] wait_count, wait_next;
+  logic [5:0] hold_count, hold_next;
 
-  // bias_ok synchroniser
+  // Reset: asserted at once, released on the clock
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) bias_sync <= 2'b00;
-    else        bias_sync <= {bias_sync[0], bias_ok};
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
-  // Bit decided at the end of the comparator cycle
+  assign reset_n = reset_sync[1];
+
+  // Condition synchronisers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sample <= '0;
+      seen   <= '0;
+    end else begin
+      sample <= {bias_ok, head_ok, vdd_ok, run_ok};
+      seen   <= sample;
+    end
+  end
+
+  // run_ok only counts while run is high, which holds in every state that reads it
+  assign start_ok = &seen;
+  assign powered  = seen[3] & seen[1];
+  assign run_seen = seen[0];
+
+  assign measuring = (state == CHECK_HIGH) || (state == CHECK_LOW) ||
+                     (state == SEARCH) || (state == CONFIRM);
+
+  // SAR bit: kept when the current is not above 1 mA
   assign kept = cmp ? (trim & ~trial) : trim;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state        <= IDLE;
-      settle_count <= '0;
-      phase        <= '0;
-      trial        <= TRIM_FIRST;
-      trim         <= TRIM_FIRST;
-      cmp_clk      <= 1'b0;
-      run          <= 1'b0;
-      cal_done     <= 1'b0;
-    end else if (!bias_sync[1]) begin
-      state        <= IDLE;
-      settle_count <= '0;
-      phase        <= '0;
-      trial        <= TRIM_FIRST;
-      trim         <= TRIM_FIRST;
-      cmp_clk      <= 1'b0;
-      run          <= 1'b0;
-      cal_done     <= 1'b0;
-    end else begin
-      case (state)
-        IDLE: begin
-          state        <= SETTLE;
-          settle_count <= SETTLE_CYCLES - 6'd1;
-          run          <= 1'b1;
-        end
+  // Next state
+  always_comb begin
+    state_next   = state;
+    phase_next   = phase;
+    trial_next   = trial;
+    trim_next    = trim;
+    retried_next = retried;
+    wait_next    = wait_count;
+    hold_next    = hold_count;
 
-        SETTLE: begin
-          if (settle_count == '0) begin
-            state <= SEARCH;
-            phase <= '0;
-            trial <= TRIM_FIRST;
-            trim  <= TRIM_FIRST;
+    case (state)
+      WAIT: begin
+        wait_next = wait_count + 1'b1;
+        hold_next = start_ok ? hold_count + 6'd1 : 6'd0;
+        if (start_ok && hold_count == SETTLE_LAST) begin
+          state_next = CHECK_HIGH;
+          phase_next = 2'd0;
+          trim_next  = 6'd63;
+        end else if (wait_count == WAIT_LAST) begin
+          state_next = FAIL;
+        end
+      end
+
+      // Each decision holds its trim for three clocks and clocks the comparator in the
+      // fourth. The edge that ends the fourth takes cmp and sets the next trim.
+      CHECK_HIGH: begin
+        phase_next = phase + 2'd1;
+        if (phase == 2'd3) begin
+          if (cmp) begin
+            state_next = CHECK_LOW;
+            trim_next  = 6'd0;
           end else begin
-            settle_count <= settle_count - 6'd1;
+            state_next = FAIL;
           end
         end
+      end
 
-        // The edge that closes the comparator cycle of one bit also opens
-        // cycle 0 of the next, so the next trial bit is set together with
-        // the decision on this one.
-        SEARCH: begin
-          phase   <= phase + 2'd1;
-          cmp_clk <= (phase == 2'd2);
-          if (phase == 2'd3) begin
-            trial <= trial >> 1;
-            if (trial[0]) begin
-              if (kept == '0 || kept == '1) begin
-                state        <= SETTLE;
-                settle_count <= SETTLE_CYCLES - 6'd1;
-                trim         <= TRIM_FIRST;
-              end else begin
-                state    <= DONE;
-                trim     <= kept;
-                cal_done <= 1'b1;
-              end
-            end else begin
-              trim <= kept | (trial >> 1);
-            end
+      CHECK_LOW: begin
+        phase_next = phase + 2'd1;
+        if (phase == 2'd3) begin
+          if (cmp) begin
+            state_next = FAIL;
+          end else begin
+            state_next = SEARCH;
+            trial_next = TRIM_MSB;
+            trim_next  = TRIM_MSB;
           end
         end
+      end
 
-        DONE: ;
+      SEARCH: begin
+        phase_next = phase + 2'd1;
+        if (phase == 2'd3) begin
+          if (trial == 6'd1) begin
+            state_next = CONFIRM;
+            trim_next  = kept;
+            hold_next  = 6'd0;
+          end else begin
+            trial_next = trial >> 1;
+            trim_next  = kept | (trial >> 1);
+          end
+        end
+      end
 
-        default: state <= IDLE;
-      endcase
+      CONFIRM: begin
+        hold_next = hold_count + 6'd1;
+        if (hold_count == CONFIRM_LAST)
+          state_next = DONE;
+      end
+
+      DONE: begin
+        if (!powered) begin
+          state_next = PARK;
+          hold_next  = 6'd0;
+        end
+      end
+
+      PARK: begin
+        hold_next = powered ? hold_count + 6'd1 : 6'd0;
+        if (powered && hold_count == RESUME_LAST)
+          state_next = RESUME;
+      end
+
+      RESUME: begin
+        if (!powered) begin
+          state_next = PARK;
+          hold_next  = 6'd0;
+        end else if (run_seen) begin
+          state_next = DONE;
+        end
+      end
+
+      FAIL: ;
+
+      default: state_next = FAIL;
+    endcase
+
+    // Abort: back to the settle wait once, then park for good
+    if (measuring && !start_ok) begin
+      if (retried) state_next = FAIL;
+      else         state_next = WAIT;
+      retried_next = 1'b1;
+      wait_next    = '0;
+      hold_next    = 6'd0;
+    end
+
+    if (state_next == WAIT || state_next == FAIL)
+      trim_next = TRIM_RESET;
+  end
+
+  // State and registered outputs
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state      <= WAIT;
+      phase      <= 2'd0;
+      trial      <= TRIM_MSB;
+      trim       <= TRIM_RESET;
+      retried    <= 1'b0;
+      wait_count <= '0;
+      hold_count <= 6'd0;
+      run        <= 1'b0;
+      full_scale <= 1'b0;
+      cmp_clk    <= 1'b0;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      state      <= state_next;
+      phase      <= phase_next;
+      trial      <= trial_next;
+      trim       <= trim_next;
+      retried    <= retried_next;
+      wait_count <= wait_next;
+      hold_count <= hold_next;
+      run        <= (state_next != PARK) && (state_next != FAIL);
+      full_scale <= (state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||
+                    (state_next == SEARCH);
+      cmp_clk    <= ((state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||
+                     (state_next == SEARCH)) && phase_next == 2'd3;
+      cal_done   <= (state_next == DONE);
+      cal_fail   <= (state_next == FAIL);
     end
   end
 
   // Stimulus path
   always_comb begin
     if (cal_done) code_dac = code;
-    else          code_dac = {6{run}};
+    else          code_dac = {6{full_scale}};
   end
 
 endmodule

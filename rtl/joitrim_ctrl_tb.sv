@@ -5,9 +5,17 @@
 module joitrim_ctrl_tb;
 
   localparam time PERIOD = 1000ns;
-  localparam int MAX_CAL_CYCLES = 100;
-  localparam int BAD_WATCH_CYCLES = 400;
   localparam int SETTLE_CYCLES = 40;
+  localparam int RESUME_CYCLES = 20;
+  localparam int TIMEOUT_CYCLES = 4096;
+  localparam int RANGE_CHECK_CYCLES = 8;
+  localparam int SEARCH_CYCLES = 24;
+  localparam int MAX_CAL_CYCLES = 100;
+  localparam int PARKED_WATCH_CYCLES = 200;
+  localparam int ABORT_CYCLES = 3;
+
+  // The controller resets trim to 0 and returns to 0 whenever it holds no result.
+  localparam logic [5:0] TRIM_RESET = 6'd0;
 
   // Comparator models
   localparam int CMP_TRIM = 0;
@@ -17,9 +25,14 @@ module joitrim_ctrl_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       bias_ok = 1'b0;
+  logic       head_ok = 1'b0;
+  logic       vdd_ok = 1'b0;
+  logic       shifter_ok = 1'b1;
   logic       cmp = 1'b0;
   logic [5:0] code = 6'd0;
+  wire        run_ok;
   logic       cal_done;
+  logic       cal_fail;
   logic [5:0] trim;
   logic [5:0] code_dac;
   logic       cmp_clk;
@@ -29,25 +42,39 @@ module joitrim_ctrl_tb;
   int cmp_mode = CMP_TRIM;
   int failures = 0;
   int unknown_outputs = 0;
+  int case_failures = 0;
+
+  // Run records, cleared at each release of rst_n
   int edges = 0;
-  int start_edge = 0;
-  int run_edge = 0;
-  int pulse_edge = -1;
-  int cmp_pulses = 0;
+  int release_edge = 0;
+  int good_since = 0;
+  int full_clocks = 0;
+  int dac_full_clocks = 0;
+  int attempts = 0;
+  int attempt_base = 0;
+  int pulses = 0;
   int trim_stable = 0;
   logic [5:0] trim_seen = 6'd0;
+  logic [5:0] held_trim = 6'd0;
+  bit success_seen = 1'b0;
+  bit full_now = 1'b0;
+  bit full_before = 1'b0;
 
   joitrim_ctrl dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Comparator: decides 20 ns after cmp_clk rises, clears when it falls
+  // Analog side model. run_ok follows run while vdd is high enough for the level
+  // shifter. The comparator decides 20 ns after cmp_clk rises and clears when it falls,
+  // and the sink only reaches 1 mA with bias, calref headroom and the cascode enabled.
+  assign #50 run_ok = run & shifter_ok;
+
   always @(posedge cmp_clk) begin
-    #20ns;
+    #20;
     case (cmp_mode)
       CMP_LOW:  cmp = 1'b0;
       CMP_HIGH: cmp = 1'b1;
-      default:  cmp = (trim > target);
+      default:  cmp = (trim > target) && bias_ok && head_ok && run_ok;
     endcase
   end
 
@@ -61,263 +88,671 @@ module joitrim_ctrl_tb;
   // One $isunknown per port, because Icarus 13 can report a concatenation of
   // known values as unknown.
   function automatic bit outputs_unknown();
-    return $isunknown(cal_done) || $isunknown(trim) || $isunknown(code_dac) ||
-           $isunknown(cmp_clk) || $isunknown(run);
+    return $isunknown(cal_done) || $isunknown(cal_fail) || $isunknown(trim) ||
+           $isunknown(code_dac) || $isunknown(cmp_clk) || $isunknown(run);
   endfunction
 
-  // Checks on every clock, halfway between edges
+  // Clock and reset records
+  always @(posedge clk) edges++;
+
+  always @(negedge rst_n) success_seen = 1'b0;
+
+  always @(posedge cmp_clk) begin
+    pulses++;
+    if (success_seen)
+      fail("comparator clocked after calibration");
+  end
+
+  always @(posedge run) begin
+    if (!success_seen && edges - release_edge > 3)
+      fail($sformatf("run rose %0d clocks after the release of rst_n", edges - release_edge));
+  end
+
+  // Invariants, checked halfway between clock edges
   always @(negedge clk) begin
     if (rst_n !== 1'b0 && outputs_unknown()) begin
       unknown_outputs++;
-      $display("FAIL at %t: unknown output (cal_done %b trim %b code_dac %b cmp_clk %b run %b)",
-               $realtime, cal_done, trim, code_dac, cmp_clk, run);
+      $display("FAIL at %t: unknown output (cal_done %b cal_fail %b trim %b code_dac %b cmp_clk %b run %b)",
+               $realtime, cal_done, cal_fail, trim, code_dac, cmp_clk, run);
     end
 
-    if (!run && code_dac !== 6'd0)
-      fail($sformatf("code_dac %0d while run is low", code_dac));
-    if (run && !cal_done && code_dac !== 6'd63)
-      fail($sformatf("code_dac %0d during settle or search", code_dac));
-    if (cal_done && code_dac !== code)
-      fail($sformatf("code_dac %0d does not follow code %0d", code_dac, code));
-    if (cal_done && !run)
-      fail("cal_done without run");
-    if (cmp_clk && (!run || cal_done))
-      fail("cmp_clk outside the search");
+    if (!(bias_ok && head_ok && vdd_ok && run_ok)) good_since = edges;
 
-    // trim must be steady for three clocks before and through the comparator clock
+    if (run !== 1'b1 && code_dac !== 6'd0)
+      fail($sformatf("code_dac %0d while run is low", code_dac));
+    if (cal_fail === 1'b1 && (run !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0))
+      fail("sink not parked after cal_fail");
+
+    if (cal_done === 1'b1) begin
+      if (code_dac !== code)
+        fail($sformatf("code_dac %0d does not follow code %0d", code_dac, code));
+      if (run !== 1'b1)
+        fail("cal_done without run");
+      if (!success_seen) begin
+        success_seen = 1'b1;
+        held_trim = trim;
+      end
+    end else if (code_dac !== 6'd0 && code_dac !== 6'd63) begin
+      fail($sformatf("code_dac %0d without cal_done", code_dac));
+    end
+
+    if (success_seen && trim !== held_trim)
+      fail($sformatf("trim moved from %0d to %0d after calibration", held_trim, trim));
+
+    if (code_dac === 6'd63) dac_full_clocks++;
+
+    // Full scale without cal_done is a range check or a search
+    full_now = (cal_done !== 1'b1 && code_dac === 6'd63);
+    if (full_now) begin
+      full_clocks++;
+      if (success_seen)
+        fail("code_dac 63 without cal_done after calibration");
+      if (!full_before) begin
+        attempts++;
+        attempt_base = pulses;
+        if (edges - good_since < SETTLE_CYCLES)
+          fail($sformatf("full scale %0d clocks after the start conditions", edges - good_since));
+      end
+    end
+    full_before = full_now;
+
+    // trim steady for three clocks before and through the comparator clock
     if (trim !== trim_seen) trim_stable = 0;
     else                    trim_stable++;
     trim_seen = trim;
-    if (cmp_clk && trim_stable < 3)
-      fail($sformatf("trim moved %0d cycles before the comparator decision", trim_stable));
-  end
-
-  // Clock counts for the synchroniser, the settle wait and the bit rate
-  always @(posedge clk) edges++;
-
-  always @(posedge rst_n or posedge bias_ok) start_edge = edges;
-
-  always @(posedge run) begin
-    if (edges - start_edge != 3)
-      fail($sformatf("run rose %0d clocks after rst_n and bias_ok", edges - start_edge));
-    run_edge = edges;
-    pulse_edge = -1;
-  end
-
-  // A repeated search is 44 clocks after the last comparator clock of the bad one
-  always @(posedge cmp_clk) begin
-    cmp_pulses++;
-    if (pulse_edge < 0 && edges - run_edge != SETTLE_CYCLES + 3)
-      fail($sformatf("first comparator clock %0d clocks after run", edges - run_edge));
-    if (pulse_edge >= 0 && edges - pulse_edge != 4 && edges - pulse_edge != SETTLE_CYCLES + 4)
-      fail($sformatf("comparator clocks %0d clocks apart", edges - pulse_edge));
-    if ((pulse_edge < 0 || edges - pulse_edge > 4) && (trim !== 6'b100000 || trim_stable < SETTLE_CYCLES))
-      fail($sformatf("search began from trim %0d held %0d clocks", trim, trim_stable));
-    pulse_edge = edges;
-  end
-
-  task automatic apply_reset();
-    rst_n = 1'b0;
-    #(PERIOD * 3);
-    if (outputs_unknown()) begin
-      unknown_outputs++;
-      $display("FAIL at %t: unknown output in reset", $realtime);
+    if (cmp_clk === 1'b1) begin
+      if (!full_now || run !== 1'b1)
+        fail("cmp_clk outside a range check or search");
+      if (trim_stable < 3)
+        fail($sformatf("trim moved %0d cycles before the comparator decision", trim_stable));
     end
-    if (run !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0 ||
-        code_dac !== 6'd0 || trim !== 6'b100000)
-      fail($sformatf("reset state run %b cal_done %b cmp_clk %b code_dac %0d trim %0d",
-                     run, cal_done, cmp_clk, code_dac, trim));
+  end
+
+  // Case bookkeeping
+  task automatic open_case();
+    case_failures = failures;
   endtask
 
-  // Release reset away from the clock edge and count clocks to cal_done
-  task automatic calibrate(output int taken);
+  task automatic close_case(input string name, input string result);
+    $display("%s: %s (%s)", name, result, failures == case_failures ? "pass" : "FAIL");
+  endtask
+
+  task automatic set_conditions(input bit bias, input bit head, input bit vdd, input bit shifter);
+    bias_ok = bias;
+    head_ok = head;
+    vdd_ok = vdd;
+    shifter_ok = shifter;
+  endtask
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  // Move off the clock edge before changing an input
+  task automatic off_edge();
+    @(negedge clk);
+    #(PERIOD / 5);
+  endtask
+
+  task automatic expect_reset_state(input string when);
+    if (outputs_unknown()) begin
+      unknown_outputs++;
+      $display("FAIL at %t: unknown output %s", $realtime, when);
+    end
+    if (run !== 1'b0 || code_dac !== 6'd0 || cal_done !== 1'b0 || cal_fail !== 1'b0 ||
+        cmp_clk !== 1'b0 || trim !== TRIM_RESET)
+      fail($sformatf("%s: run %b code_dac %0d cal_done %b cal_fail %b cmp_clk %b trim %0d",
+                     when, run, code_dac, cal_done, cal_fail, cmp_clk, trim));
+  endtask
+
+  task automatic hold_reset();
+    rst_n = 1'b0;
+    #(PERIOD * 3);
+    expect_reset_state("in reset");
+  endtask
+
+  task automatic clear_records();
+    full_clocks = 0;
+    dac_full_clocks = 0;
+    attempts = 0;
+    pulses = 0;
+  endtask
+
+  task automatic release_reset();
     @(negedge clk);
     #(PERIOD / 4);
+    clear_records();
+    release_edge = edges;
     rst_n = 1'b1;
-    taken = 0;
-    while (cal_done !== 1'b1 && taken < MAX_CAL_CYCLES + 50) begin
+  endtask
+
+  // Clocks from the release of rst_n until cal_done or cal_fail
+  task automatic wait_for_end(input int limit, output int taken);
+    while (cal_done !== 1'b1 && cal_fail !== 1'b1 && edges - release_edge < limit) begin
       @(posedge clk);
-      taken++;
-      #1ns;
+      #1;
     end
+    taken = edges - release_edge;
+  endtask
+
+  // Clocks from now until a signal takes a value, at most limit
+  task automatic clocks_until_dac_zero(input int limit, output int taken);
+    taken = 0;
+    while (code_dac !== 6'd0 && taken < limit) begin
+      @(posedge clk);
+      #1;
+      taken++;
+    end
+  endtask
+
+  task automatic clocks_until_run(input bit level, input int limit, output int taken);
+    taken = 0;
+    while (run !== level && taken < limit) begin
+      @(posedge clk);
+      #1;
+      taken++;
+    end
+  endtask
+
+  task automatic clocks_until_done(input bit level, input int limit, output int taken);
+    taken = 0;
+    while (cal_done !== level && taken < limit) begin
+      @(posedge clk);
+      #1;
+      taken++;
+    end
+  endtask
+
+  // Returns at the clock edge that ends comparator clock number count of this attempt
+  task automatic await_decision(input int count);
+    int guard = 0;
+    while (!(cmp_clk === 1'b1 && pulses - attempt_base >= count) && guard < 500) begin
+      @(posedge clk);
+      #1;
+      guard++;
+    end
+    if (guard >= 500) fail($sformatf("comparator clock %0d never came", count));
+    else              @(negedge cmp_clk);
+  endtask
+
+  task automatic calibrate(input int value, output int taken);
+    target = value;
+    cmp_mode = CMP_TRIM;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    wait_for_end(MAX_CAL_CYCLES + 50, taken);
+    if (cal_done !== 1'b1 || trim !== value[5:0])
+      fail($sformatf("target %0d: cal_done %b cal_fail %b trim %0d", value, cal_done, cal_fail, trim));
   endtask
 
   task automatic check_code_follows();
     for (int value = 0; value < 64; value += 7) begin
       code = value[5:0];
-      #10ns;
+      #10;
       if (code_dac !== code)
         fail($sformatf("code_dac %0d for code %0d", code_dac, code));
     end
     code = 6'd0;
   endtask
 
-  task automatic run_good_target(input int value, input bit with_code_check);
-    int taken;
-    target = value;
+  // A failed calibration stays parked whatever the inputs do, until rst_n
+  task automatic expect_parked();
+    int pulses_before = pulses;
+    int full_before_park = dac_full_clocks;
+    if (cal_fail !== 1'b1 || cal_done !== 1'b0)
+      fail($sformatf("expected cal_fail, got cal_fail %b cal_done %b", cal_fail, cal_done));
     cmp_mode = CMP_TRIM;
-    apply_reset();
-    bias_ok = 1'b1;
-    cmp_pulses = 0;
-    calibrate(taken);
-    if (cal_done !== 1'b1)
-      fail($sformatf("target %0d gave no cal_done", value));
-    else if (taken >= MAX_CAL_CYCLES)
-      fail($sformatf("target %0d took %0d cycles", value, taken));
-    if (trim !== value[5:0])
-      fail($sformatf("target %0d ended at trim %0d", value, trim));
-    if (cmp_pulses != 6)
-      fail($sformatf("target %0d used %0d comparator clocks", value, cmp_pulses));
-    if (run !== 1'b1)
-      fail($sformatf("run low after calibration to %0d", value));
-    if (with_code_check) check_code_follows();
-  endtask
-
-  task automatic run_bad(input int mode, input int value, input string name);
-    target = value;
-    cmp_mode = mode;
-    apply_reset();
-    bias_ok = 1'b1;
-    rst_n = 1'b1;
-    cmp_pulses = 0;
-    repeat (BAD_WATCH_CYCLES) begin
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    repeat (PARKED_WATCH_CYCLES) begin
       @(posedge clk);
-      #1ns;
-      if (cal_done !== 1'b0) begin
-        fail($sformatf("%s gave cal_done at trim %0d", name, trim));
+      #1;
+      if (cal_fail !== 1'b1 || run !== 1'b0 || code_dac !== 6'd0) begin
+        fail($sformatf("left the parked state: cal_fail %b run %b code_dac %0d", cal_fail, run, code_dac));
         break;
       end
     end
-    if (run !== 1'b1)
-      fail($sformatf("%s dropped run", name));
-    if (cmp_pulses < 30)
-      fail($sformatf("%s did not search again (%0d comparator clocks)", name, cmp_pulses));
-    cmp_mode = CMP_TRIM;
+    if (pulses != pulses_before || dac_full_clocks != full_before_park)
+      fail("activity while parked after cal_fail");
   endtask
 
-  // Wait a given number of clocks into a calibration
-  task automatic start_and_wait(input int value, input int clocks);
+  // A failing run from reset, with the given inputs
+  task automatic run_to_failure(input int value, input int mode, input int limit, output int taken);
     target = value;
-    cmp_mode = CMP_TRIM;
-    apply_reset();
-    bias_ok = 1'b1;
+    cmp_mode = mode;
+    hold_reset();
+    release_reset();
+    wait_for_end(limit, taken);
+  endtask
+
+  // Drop head_ok one and a half clocks into the MSB trial and keep it low across the decision
+  task automatic lose_headroom_in_first_decision(output int to_zero);
+    await_decision(2);
     @(negedge clk);
+    @(negedge clk);
+    head_ok = 1'b0;
+    clocks_until_dac_zero(10, to_zero);
+    #(PERIOD * 2);
+    off_edge();
+    head_ok = 1'b1;
+  endtask
+
+  task automatic rst_n_pulse();
+    off_edge();
+    rst_n = 1'b0;
+    #300;
+    clear_records();
+    release_edge = edges;
     rst_n = 1'b1;
-    repeat (clocks) @(posedge clk);
-    #(PERIOD / 3);
-  endtask
-
-  task automatic expect_idle(input string when);
-    if (run !== 1'b0 || cal_done !== 1'b0 || code_dac !== 6'd0 || cmp_clk !== 1'b0 ||
-        trim !== 6'b100000)
-      fail($sformatf("%s: run %b cal_done %b code_dac %0d cmp_clk %b trim %0d",
-                     when, run, cal_done, code_dac, cmp_clk, trim));
-  endtask
-
-  task automatic finish_after_restart(input int value, input string when);
-    int taken = 0;
-    while (cal_done !== 1'b1 && taken < MAX_CAL_CYCLES + 50) begin
-      @(posedge clk);
-      taken++;
-      #1ns;
-    end
-    if (cal_done !== 1'b1 || trim !== value[5:0])
-      fail($sformatf("%s: cal_done %b trim %0d, want %0d", when, cal_done, trim, value));
-    else if (taken >= MAX_CAL_CYCLES)
-      fail($sformatf("%s: took %0d cycles", when, taken));
   endtask
 
   initial begin
-    int taken;
+    int taken, to_zero, to_run, to_done, fastest, slowest, right, fail_at, mark;
+    int quiet_attempts, edge_attempts;
 
     $timeformat(-6, 3, " us", 0);
 
-    // Reset and the wait for bias_ok
+    // Reset state
+    open_case();
     #(PERIOD / 3);
-    apply_reset();
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (20) begin
-      @(posedge clk);
-      #1ns;
-      if (run !== 1'b0 || code_dac !== 6'd0 || cal_done !== 1'b0)
-        fail("active before bias_ok");
+    hold_reset();
+    close_case("reset", $sformatf("run %b code_dac %0d cal_done %b cal_fail %b cmp_clk %b trim %0d, %0d unknown outputs",
+                                  run, code_dac, cal_done, cal_fail, cmp_clk, trim, unknown_outputs));
+
+    // Every good target, with the code path checked on some
+    open_case();
+    right = 0;
+    for (int value = 0; value <= 62; value++) begin
+      calibrate(value, taken);
+      if (trim === value[5:0]) right++;
+      if (pulses != 8 || attempts != 1 || full_clocks != RANGE_CHECK_CYCLES + SEARCH_CYCLES)
+        fail($sformatf("target %0d: %0d comparator clocks, %0d attempts, %0d clocks at code 63",
+                       value, pulses, attempts, full_clocks));
+      if (run !== 1'b1 || cal_fail !== 1'b0)
+        fail($sformatf("target %0d: run %b cal_fail %b", value, run, cal_fail));
+      if (value % 8 == 3) check_code_follows();
     end
-    target = 21;
+    close_case("good targets 0 to 62", $sformatf("%0d of 63 trims equal to the target, each with 8 comparator clocks and %0d clocks at code 63",
+                                                 right, RANGE_CHECK_CYCLES + SEARCH_CYCLES));
+
+    // E5: time from the release of rst_n with every condition already high
+    open_case();
+    fastest = 1000;
+    slowest = 0;
+    right = 0;
+    for (int value = 0; value <= 62; value++) begin
+      calibrate(value, taken);
+      if (trim === value[5:0]) right++;
+      if (taken < fastest) fastest = taken;
+      if (taken > slowest) slowest = taken;
+      if (taken >= MAX_CAL_CYCLES)
+        fail($sformatf("target %0d took %0d clocks", value, taken));
+    end
+    close_case("E5 calibration time from the release of rst_n",
+               $sformatf("%0d to %0d clocks over targets 0 to 62 (limit %0d), %0d of 63 results equal to the target",
+                         fastest, slowest, MAX_CAL_CYCLES, right));
+
+    // Range check: no trim reaches the target
+    open_case();
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    run_to_failure(63, CMP_TRIM, MAX_CAL_CYCLES, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks > RANGE_CHECK_CYCLES || pulses != 1)
+      fail($sformatf("target 63: cal_fail %b, %0d clocks at code 63, %0d comparator clocks",
+                     cal_fail, full_clocks, pulses));
+    taken = full_clocks;
+    expect_parked();
+    close_case("range check, target 63", $sformatf("cal_fail %0d clocks after release, %0d clocks at code 63", fail_at, taken));
+
+    // D2: comparator stuck at 0, then at 1
+    open_case();
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    run_to_failure(30, CMP_LOW, MAX_CAL_CYCLES, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks > RANGE_CHECK_CYCLES || fail_at >= MAX_CAL_CYCLES)
+      fail($sformatf("cmp stuck at 0: cal_fail %b after %0d clocks, %0d clocks at code 63",
+                     cal_fail, fail_at, full_clocks));
+    taken = full_clocks;
+    expect_parked();
+    close_case("D2 cmp stuck at 0", $sformatf("cal_fail %0d clocks after release, %0d clocks at code 63 (range check %0d), then parked %0d clocks",
+                                              fail_at, taken, RANGE_CHECK_CYCLES, PARKED_WATCH_CYCLES));
+
+    open_case();
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    run_to_failure(30, CMP_HIGH, MAX_CAL_CYCLES, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks > RANGE_CHECK_CYCLES || fail_at >= MAX_CAL_CYCLES)
+      fail($sformatf("cmp stuck at 1: cal_fail %b after %0d clocks, %0d clocks at code 63",
+                     cal_fail, fail_at, full_clocks));
+    taken = full_clocks;
+    expect_parked();
+    close_case("D2 cmp stuck at 1", $sformatf("cal_fail %0d clocks after release, %0d clocks at code 63 (range check %0d), then parked %0d clocks",
+                                              fail_at, taken, RANGE_CHECK_CYCLES, PARKED_WATCH_CYCLES));
+
+    // D1: vddh dip and calref withdrawn while stimulating, calibration resistor away
+    open_case();
+    calibrate(27, taken);
+    code = 6'd20;
+    clocks(10);
+    cmp_mode = CMP_LOW;
+    clear_records();
+    off_edge();
+    bias_ok = 1'b0;
+    head_ok = 1'b0;
+    clocks_until_run(1'b0, 10, to_zero);
+    if (to_zero > ABORT_CYCLES || cal_done !== 1'b0 || code_dac !== 6'd0)
+      fail($sformatf("D1 park: run %b cal_done %b code_dac %0d after %0d clocks", run, cal_done, code_dac, to_zero));
+    #(PERIOD * 3);
+    off_edge();
     bias_ok = 1'b1;
-    repeat (5) @(posedge clk);
-    #1ns;
-    if (run !== 1'b1 || code_dac !== 6'd63)
-      fail("run or code_dac not set after bias_ok");
-    finish_after_restart(21, "late bias_ok");
+    clocks_until_run(1'b1, 100, to_run);
+    if (to_run < RESUME_CYCLES)
+      fail($sformatf("D1 resumed %0d clocks after bias_ok", to_run));
+    clocks_until_done(1'b1, 10, to_done);
+    if (cal_done !== 1'b1 || trim !== 6'd27)
+      fail($sformatf("D1 resume: cal_done %b trim %0d", cal_done, trim));
+    clocks(100);
+    if (dac_full_clocks != 0 || pulses != 0 || cal_done !== 1'b1)
+      fail($sformatf("D1: %0d clocks at code 63, %0d comparator clocks, cal_done %b",
+                     dac_full_clocks, pulses, cal_done));
     check_code_follows();
+    close_case("D1 bias_ok lost after cal_done, cmp stuck at 0",
+               $sformatf("trim %0d held, %0d clocks at code_dac 63 and %0d comparator clocks after cal_done, run back %0d clocks after bias_ok (resume count %0d)",
+                         trim, dac_full_clocks, pulses, to_run, RESUME_CYCLES));
 
-    // Every good target
-    for (int value = 1; value <= 62; value++)
-      run_good_target(value, value % 8 == 3);
+    // E2: bias_ok lost and back, with a second loss in the resume count and run_ok late
+    open_case();
+    calibrate(45, taken);
+    code = 6'd40;
+    clocks(10);
+    off_edge();
+    bias_ok = 1'b0;
+    clocks_until_done(1'b0, 10, to_zero);
+    if (to_zero > ABORT_CYCLES || run !== 1'b0 || code_dac !== 6'd0)
+      fail($sformatf("E2 park: cal_done low after %0d clocks, run %b code_dac %0d", to_zero, run, code_dac));
+    clocks(10);
+    off_edge();
+    bias_ok = 1'b1;
+    clocks(10);
+    if (run !== 1'b0 || cal_done !== 1'b0)
+      fail("E2: resumed inside the resume count");
+    off_edge();
+    bias_ok = 1'b0;
+    clocks(2);
+    off_edge();
+    bias_ok = 1'b1;
+    shifter_ok = 1'b0;
+    mark = edges;
+    to_run = 0;
+    while (run !== 1'b1 && to_run < 100) begin
+      @(posedge clk);
+      #1;
+      to_run++;
+      if (cal_done !== 1'b0) fail("E2: cal_done before run");
+    end
+    if (to_run < RESUME_CYCLES)
+      fail($sformatf("E2: run back %0d clocks after bias_ok", to_run));
+    clocks(5);
+    if (cal_done !== 1'b0)
+      fail("E2: cal_done before run_ok");
+    shifter_ok = 1'b1;
+    clocks_until_done(1'b1, 10, to_done);
+    to_done = edges - mark;
+    if (cal_done !== 1'b1 || trim !== 6'd45 || to_done <= to_run)
+      fail($sformatf("E2 resume: cal_done %b trim %0d after %0d clocks", cal_done, trim, to_done));
+    close_case("E2 bias_ok lost after cal_done",
+               $sformatf("cal_done low %0d clocks after the loss; run back %0d and cal_done %0d clocks after bias_ok returned (resume count %0d, run_ok 5 clocks late), trim %0d",
+                         to_zero, to_run, to_done, RESUME_CYCLES, trim));
 
-    // Results at the ends of the range are not trusted
-    run_bad(CMP_TRIM, 0, "target 0");
-    run_bad(CMP_TRIM, 63, "target 63");
-    run_bad(CMP_LOW, 0, "comparator stuck at 0");
-    run_bad(CMP_HIGH, 0, "comparator stuck at 1");
+    // vdd_ok loss parks the same way; a headroom loss after success does not
+    open_case();
+    code = 6'd13;
+    off_edge();
+    head_ok = 1'b0;
+    clocks(50);
+    if (cal_done !== 1'b1 || run !== 1'b1 || code_dac !== 6'd13)
+      fail("head_ok loss after cal_done acted");
+    off_edge();
+    vdd_ok = 1'b0;
+    clocks_until_done(1'b0, 10, to_zero);
+    if (to_zero > ABORT_CYCLES || run !== 1'b0)
+      fail($sformatf("vdd_ok loss: cal_done low after %0d clocks, run %b", to_zero, run));
+    clocks(5);
+    off_edge();
+    vdd_ok = 1'b1;
+    clocks_until_run(1'b1, 100, to_run);
+    clocks_until_done(1'b1, 10, to_done);
+    if (to_run < RESUME_CYCLES || cal_done !== 1'b1 || trim !== 6'd45)
+      fail($sformatf("vdd_ok resume: run back after %0d clocks, cal_done %b trim %0d", to_run, cal_done, trim));
+    close_case("vdd_ok lost after cal_done, head_ok ignored",
+               $sformatf("parked %0d clocks after the loss, run back %0d clocks after vdd_ok, trim %0d", to_zero, to_run, trim));
 
-    // A supply that comes good after one bad search
-    target = 63;
+    // E1: vdd_ok held low, then run_ok held low, then vdd-good late
+    open_case();
+    set_conditions(1'b1, 1'b1, 1'b0, 1'b1);
+    run_to_failure(30, CMP_TRIM, TIMEOUT_CYCLES + 100, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks != 0 || pulses != 0 || fail_at < TIMEOUT_CYCLES)
+      fail($sformatf("E1 vdd_ok low: cal_fail %b after %0d clocks, %0d clocks at code 63, %0d comparator clocks",
+                     cal_fail, fail_at, full_clocks, pulses));
+    taken = full_clocks;
+    expect_parked();
+    close_case("E1 vdd_ok held low", $sformatf("no search, %0d clocks at code 63, cal_fail %0d clocks after release (time-out %0d)",
+                                               taken, fail_at, TIMEOUT_CYCLES));
+
+    open_case();
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b0);
+    run_to_failure(30, CMP_TRIM, TIMEOUT_CYCLES + 100, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks != 0 || pulses != 0 || fail_at < TIMEOUT_CYCLES)
+      fail($sformatf("E1 run_ok low: cal_fail %b after %0d clocks, %0d clocks at code 63, %0d comparator clocks",
+                     cal_fail, fail_at, full_clocks, pulses));
+    taken = full_clocks;
+    expect_parked();
+    close_case("E1 run_ok held low", $sformatf("no search, %0d clocks at code 63, cal_fail %0d clocks after release (time-out %0d)",
+                                               taken, fail_at, TIMEOUT_CYCLES));
+
+    open_case();
+    target = 30;
     cmp_mode = CMP_TRIM;
-    apply_reset();
-    bias_ok = 1'b1;
-    rst_n = 1'b1;
-    repeat (80) @(posedge clk);
-    target = 44;
-    finish_after_restart(44, "recovery after a bad search");
+    set_conditions(1'b1, 1'b1, 1'b0, 1'b0);
+    hold_reset();
+    release_reset();
+    clocks(2000);
+    shifter_ok = 1'b1;
+    clocks(1000);
+    if (pulses != 0 || full_clocks != 0 || cal_done !== 1'b0 || cal_fail !== 1'b0 || run !== 1'b1)
+      fail("E1 late: activity before vdd_ok");
+    off_edge();
+    vdd_ok = 1'b1;
+    mark = edges;
+    wait_for_end(TIMEOUT_CYCLES + 100, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd30 || attempts != 1)
+      fail($sformatf("E1 late: cal_done %b cal_fail %b trim %0d", cal_done, cal_fail, trim));
+    close_case("E1 vdd-good late", $sformatf("run_ok after 2000 and vdd_ok after 3000 clocks, cal_done %0d clocks after vdd_ok, trim %0d",
+                                             edges - mark, trim));
 
-    // bias_ok drop in mid-search
-    start_and_wait(37, 55);
+    // E3: headroom lost across the first SAR decision, then in both attempts
+    open_case();
+    target = 15;
+    cmp_mode = CMP_TRIM;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    lose_headroom_in_first_decision(to_zero);
+    if (to_zero > ABORT_CYCLES)
+      fail($sformatf("E3: code_dac 0 only %0d clocks after the loss", to_zero));
+    wait_for_end(MAX_CAL_CYCLES * 3, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd15 || attempts != 2)
+      fail($sformatf("E3 retry: cal_done %b cal_fail %b trim %0d attempts %0d", cal_done, cal_fail, trim, attempts));
+    close_case("E3 head_ok low across the first decision",
+               $sformatf("aborted with code_dac 0 %0d clocks after the loss, second attempt clean, trim %0d after %0d clocks, %0d clocks at code 63",
+                         to_zero, trim, taken, full_clocks));
+
+    open_case();
+    target = 15;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    lose_headroom_in_first_decision(to_zero);
+    lose_headroom_in_first_decision(to_run);
+    wait_for_end(MAX_CAL_CYCLES * 3, fail_at);
+    if (cal_fail !== 1'b1 || attempts != 2 || to_zero > ABORT_CYCLES || to_run > ABORT_CYCLES)
+      fail($sformatf("E3 second abort: cal_fail %b, %0d attempts", cal_fail, attempts));
+    taken = full_clocks;
+    expect_parked();
+    close_case("E3 head_ok low in both attempts",
+               $sformatf("cal_fail %0d clocks after release, %0d clocks at code 63", fail_at, taken));
+
+    // Headroom lost as the last comparator clock rises, which the synchroniser only
+    // shows after the decision
+    open_case();
+    target = 14;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    await_decision(7);
+    @(posedge cmp_clk);
+    #10;
+    head_ok = 1'b0;
+    #(PERIOD * 2);
+    head_ok = 1'b1;
+    wait_for_end(MAX_CAL_CYCLES * 3, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd14 || attempts != 2)
+      fail($sformatf("last decision: cal_done %b trim %0d attempts %0d", cal_done, trim, attempts));
+    close_case("head_ok lost at the last decision", $sformatf("aborted and retried, trim %0d, %0d attempts", trim, attempts));
+
+    // E4: stray rst_n pulse after cal_done with the calibration resistor away
+    open_case();
+    calibrate(33, taken);
+    code = 6'd20;
+    clocks(10);
+    cmp_mode = CMP_LOW;
+    rst_n_pulse();
+    wait_for_end(MAX_CAL_CYCLES, fail_at);
+    if (cal_fail !== 1'b1 || full_clocks > RANGE_CHECK_CYCLES || dac_full_clocks != full_clocks)
+      fail($sformatf("E4 cmp stuck at 0: cal_fail %b, %0d clocks at code 63", cal_fail, dac_full_clocks));
+    taken = dac_full_clocks;
+    expect_parked();
+    close_case("E4 rst_n pulse after cal_done, cmp stuck at 0",
+               $sformatf("%0d clocks at code_dac 63 (range check %0d), cal_fail %0d clocks after the pulse",
+                         taken, RANGE_CHECK_CYCLES, fail_at));
+
+    open_case();
+    calibrate(33, taken);
+    code = 6'd20;
+    clocks(10);
+    head_ok = 1'b0;
+    rst_n_pulse();
+    wait_for_end(TIMEOUT_CYCLES + 100, fail_at);
+    if (cal_fail !== 1'b1 || dac_full_clocks != 0 || pulses != 0 || fail_at < TIMEOUT_CYCLES)
+      fail($sformatf("E4 head_ok low: cal_fail %b after %0d clocks, %0d clocks at code 63",
+                     cal_fail, fail_at, dac_full_clocks));
+    taken = dac_full_clocks;
+    expect_parked();
+    close_case("E4 rst_n pulse with head_ok low",
+               $sformatf("%0d clocks at code_dac 63, cal_fail %0d clocks after the pulse (time-out %0d)",
+                         taken, fail_at, TIMEOUT_CYCLES));
+
+    // Losses in the settle wait restart it without using an attempt; a loss in the
+    // range check uses one
+    open_case();
+    target = 37;
+    cmp_mode = CMP_TRIM;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    clocks(20);
+    off_edge();
+    vdd_ok = 1'b0;
+    clocks(2);
+    off_edge();
+    vdd_ok = 1'b1;
+    clocks(30);
+    off_edge();
+    head_ok = 1'b0;
+    clocks(1);
+    off_edge();
+    head_ok = 1'b1;
+    await_decision(1);
+    off_edge();
     bias_ok = 1'b0;
-    repeat (3) @(posedge clk);
-    #1ns;
-    expect_idle("bias_ok drop in search");
-    #(PERIOD * 10);
-    expect_idle("bias_ok low");
+    clocks_until_dac_zero(10, to_zero);
+    off_edge();
     bias_ok = 1'b1;
-    finish_after_restart(37, "after bias_ok drop");
+    wait_for_end(MAX_CAL_CYCLES * 3, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd37 || attempts != 2 || to_zero > ABORT_CYCLES)
+      fail($sformatf("settle and range check losses: cal_done %b trim %0d attempts %0d", cal_done, trim, attempts));
+    close_case("losses in the settle wait and the range check",
+               $sformatf("settle restarted twice, range check aborted (code_dac 0 after %0d clocks), trim %0d after %0d clocks, %0d attempts",
+                         to_zero, trim, taken, attempts));
 
-    // bias_ok drop after calibration
-    bias_ok = 1'b0;
-    repeat (3) @(posedge clk);
-    #1ns;
-    expect_idle("bias_ok drop after cal_done");
-    target = 12;
-    bias_ok = 1'b1;
-    finish_after_restart(12, "after late bias_ok drop");
+    // Reset while cmp_clk is high in the search, off the clock edge
+    open_case();
+    target = 9;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    await_decision(4);
+    clocks(3);
+    #(PERIOD / 3);
+    if (cmp_clk !== 1'b1) fail("reset test missed the comparator clock");
+    rst_n = 1'b0;
+    #1;
+    expect_reset_state("at once after reset in search");
+    #(PERIOD * 2);
+    release_reset();
+    wait_for_end(MAX_CAL_CYCLES + 50, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd9 || taken >= MAX_CAL_CYCLES)
+      fail($sformatf("after reset in search: cal_done %b trim %0d in %0d clocks", cal_done, trim, taken));
+    close_case("reset in mid-search off the clock edge", $sformatf("outputs idle at once, then trim %0d in %0d clocks", trim, taken));
 
-    // A bias_ok glitch shorter than a clock is ignored or restarts cleanly
-    start_and_wait(50, 60);
+    // Glitches shorter than a clock on bias_ok
+    open_case();
+    target = 50;
+    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
+    hold_reset();
+    release_reset();
+    await_decision(4);
+    #(PERIOD / 3);
     bias_ok = 1'b0;
     #(PERIOD / 10);
     bias_ok = 1'b1;
-    finish_after_restart(50, "bias_ok glitch");
+    wait_for_end(MAX_CAL_CYCLES * 3, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd50 || attempts != 1)
+      fail($sformatf("glitch between edges: cal_done %b trim %0d attempts %0d", cal_done, trim, attempts));
+    quiet_attempts = attempts;
 
-    // Reset in mid-search, off the clock edge
-    start_and_wait(9, 60);
-    rst_n = 1'b0;
-    #1ns;
-    expect_idle("reset in search");
-    #(PERIOD * 2);
-    @(negedge clk);
-    rst_n = 1'b1;
-    finish_after_restart(9, "after reset in search");
-
-    // Calibration time from reset with bias_ok high
-    target = 40;
-    apply_reset();
+    hold_reset();
+    release_reset();
+    await_decision(4);
+    #(PERIOD - 50);
+    bias_ok = 1'b0;
+    #(PERIOD / 10);
     bias_ok = 1'b1;
-    calibrate(taken);
-    $display("calibration takes %0d clocks from reset", taken);
-    if (taken >= MAX_CAL_CYCLES || trim !== 6'd40)
-      fail($sformatf("final calibration trim %0d in %0d clocks", trim, taken));
+    wait_for_end(MAX_CAL_CYCLES * 3, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd50 || attempts != 2)
+      fail($sformatf("glitch across an edge: cal_done %b trim %0d attempts %0d", cal_done, trim, attempts));
+    edge_attempts = attempts;
 
+    @(posedge clk);
+    #(PERIOD - 50);
+    bias_ok = 1'b0;
+    #(PERIOD / 10);
+    bias_ok = 1'b1;
+    clocks_until_done(1'b0, 5, to_zero);
+    clocks_until_done(1'b1, 100, to_done);
+    if (cal_done !== 1'b1 || trim !== 6'd50 || to_done < RESUME_CYCLES)
+      fail($sformatf("glitch after cal_done: cal_done %b trim %0d back after %0d clocks", cal_done, trim, to_done));
+    close_case("bias_ok glitch shorter than a clock",
+               $sformatf("between edges ignored (%0d attempt), across an edge in the search retried (%0d attempts), after cal_done parked and back at trim %0d after %0d clocks",
+                         quiet_attempts, edge_attempts, trim, to_done));
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish(0);
+  end
+
+  // Watchdog, in clocks
+  initial begin
+    #(PERIOD * 200000);
+    fail("testbench did not finish");
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);

@@ -1,5 +1,6 @@
 * Joitrim regulation loop: loop gain opened at the sense line, every code 1 to 63
 .include ip/joitrim_analog.spice
+.include tb/decoder.inc
 
 vh vddh 0 {vddh}
 vd vdd 0 {vdd}
@@ -9,18 +10,15 @@ vout outs 0 {vddh-1.5}
 rout outs out 1k
 
 * Vref from the ladder at mid trim, as in calibration
-xbias t iamp ilim calref ok vddh 0 bias_gen
+xbias t iamp ilim calref vdd ok head vok vddh 0 bias_gen
 vcal calref 0 {vddh-2.000}
 xladder t vref t0 t1 t2 t3 t4 t5 vdd 0 trim_ladder
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {vdd}
+vtrim trim_n 0 32
+xtrim trim_n t0 t1 t2 t3 t4 t5 decoder level={vdd}
 
 vrun run_b 0 0
-.include tb/code_source.inc
+vcode code_n 0 63
+xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 
 * probe: closed at DC through 1 GH, driven at AC through 1 F
 xloop out vref sense_out sense_in iamp ilim t c0 c1 c2 c3 c4 c5 run_b vddh vdd 0 joitrim_loop
