@@ -163,3 +163,69 @@ The 1 ms vddh ramp of the start-up bench stopped at ss_cold with "timestep too s
 node nb of the bias core, 735 us into the ramp, after the limiter's bias branch was cut to
 0.4 uA (CI run). With abstol = 100 pA, as in the sink bench, all six start-up runs complete
 and the bias is within 2% at the end of every ramp.
+
+Trim range used up at the crossings
+-----------------------------------
+With the bias core at 0.5 uA/um the calibrated trims spread from 5 (ss, 0 C, bcs passives)
+to 56 (ff, 85 C, wcs passives) before mismatch, too close to the ends for 4 spare taps with
+the reference path's mismatch. Vgs of the core's nMOS fell about 8% from 0 C to 85 C. The
+core's nMOS is now 6/4 um at 4 uA/um, just above its zero-temperature-coefficient point
+(Vgs 1.17 V, moving about 1% over temperature), and R1 is 48.1 kohm, which brings the
+typical trim to 33. The trims then span 11 to 52 over the three corners and seven crossings
+(trim search on the schematic). What remains comes from the passives (about 20% between bcs
+and wcs) and from the replica, whose drain sits at V_T rather than Vref, which matters most
+at ss, 0 C with bcs passives, where I_0 and V_T are highest and the gate overdrive lowest.
+
+Start-up bench stalled at the 1 ms ramp
+---------------------------------------
+With the new bias core the 1 ms start-up run stopped with "timestep too small" at node nb
+220 us into the ramp when the step limit was 0.5 us, and ran cleanly at 0.1 us. The run at
+20 ns steps took 5.7 minutes. The step limit is now 0.1 ns per microsecond of ramp (at least
+20 ns), 100 ns for the 1 ms ramp, and the whole start-up bench runs in about 2 minutes.
+
+X lifted to 1.5 V when run rose before vddh
+-------------------------------------------
+With the repaired sequence the controller first raised run right after reset, with code 0.
+In the sink run with vdd first and vddh ramped over 1 us, X reached 2.12 V at tt, and still
+1.51 V after the cascode gate was also held low until bias_gen's ok rose: ok rises at about
+2.3 V, part-way up the ramp, and for the rest of the ramp the amplifier is not yet in
+control and nothing but the off units' leakage pulls X down at code 0. run now rises only
+once the synchronised bias_ok and vdd_ok are both high, so the ramp is over by then, and the
+analog gate on ok stays as a second guard that also parks the sink at once when the bias
+fails.
+
+Dip bench measured at the last time point
+-----------------------------------------
+The first dip run gave no figures because `meas find ... at=` the last time point of the
+transient is out of its interval, and its ready window ran to the end of phase 1, where the
+code falls and the turn-off edge sank 1.41 mA for a few nanoseconds. The trim is now read
+1 us before the end and the window closes 10 ns before the code falls.
+
+Controller result taken at a lost condition
+-------------------------------------------
+With a confirm of one clock, a headroom loss 10 ns after the last comparator clock left
+trim 15 held for a true trim of 14, because the synchroniser shows the loss only after the
+last decision is taken. A result is now taken only after three more clocks in good
+condition, which the testbench covers with a case of its own.
+
+Array straps for bits 2 and 3
+-----------------------------
+The first drawn straps predicted 0.08 LSB of wiring DNL at the 31 to 32 carry, because
+bits 2 and 3 ran thin row buses from their edge units to the central trunks, and their
+resistance times weight was about 91 ohm against 24 ohm for bit 5. Wider buses and trunks
+for bits 0 to 3 keep resistance times weight between 55 and 67 ohm for every bit, so the
+predicted wiring DNL is under 0.003 LSB.
+
+Array DRC at the finger vias and wide trunks
+--------------------------------------------
+The first array drawing had 44 errors each of V1.c and V1.c1, because the Metal1 fingers
+stopped 0.05 um inside the 0.3 um track, and 2 errors of M3.f, because Metal3 trunks over
+5 um wide were spaced 0.5 um where the rule wants 0.6 um after 10 um of parallel run. The
+fingers now run 0.16 um past the via centre, and wide trunks are spaced 0.6 um.
+
+Development scripts removed
+---------------------------
+The throw-away scripts of the first cut in `tb/dev` are gone. The comparator's offset and
+decision runs and the level shifter's start-up became the `comparator` and `shifter`
+benches (`make blocks`), the regulation-loop deck is covered by the loop bench, and the
+controller's co-simulation deck by the sink bench.

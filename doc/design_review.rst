@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and
-the plan, and again later from a reading of the plan alone. Each finding below is a failing
-case they worked by hand. The fix is in the plan or the circuit, and the last column names
-the run that covers it, or says plainly that it is not built yet. Figures come from
-simulations of the schematic unless a row says otherwise.
+the plan (rows R), and again later from a reading of the plan alone (rows S). The first cut
+was then read as a whole, netlists, benches, controller and sign-off run (rows D), and the
+changed calibration sequence that answers D1 and D2 got one fresh reading of its own (rows
+E). Each finding below is a failing case worked by hand, with no simulation. The fix is in
+the plan or the circuit, and the last column names the run that covers it, or says plainly
+that it is not built yet. Figures come from simulations with the unit array drawn and
+extracted and the other blocks as schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -67,19 +70,19 @@ simulations of the schematic unless a row says otherwise.
      - major
      - With vdd up first and a slow vddh ramp, a released reset lets the SAR run before
        vddh is up, so cmp is constant and cal_done rises with a trim at an end.
-     - The controller waits for ``bias_ok`` and then 40 cycles. It also discards a result
-       of trim 0 or 63 and searches again with cal_done low.
-     - The controller testbench (stuck comparators never give cal_done). The sink variants
-       with both rail orders and vddh ramps of 1 us and 1 ms are the ``make review-ramps``
-       target, with results recorded below.
+     - The controller waits until ``bias_ok``, the calref headroom and vdd-good have held
+       together for 40 cycles, and a range check then comes ahead of the search (see E4).
+     - The controller testbench (stuck comparators give ``cal_fail``, never cal_done). The
+       sink variants with both rail orders and vddh ramps of 1 us and 1 ms are the
+       ``make review-ramps`` target, with results recorded below.
    * - S1
      - major
      - With vdd up, reset released and vddh ramping over 1 ms, a bias_ok that needs only
        half the bias current rises near vddh = 1.5 V. The 2.00 kohm resistor cannot carry
        1 mA from there, every comparison says low, and the trim ends at 63, 44% high.
-     - ``bias_ok`` also needs calref above about 0.65 V, that is vddh above about 2.65 V,
-       where the sink can carry 1 mA through the resistor. The controller's retry of a
-       trim at an end is a second guard.
+     - ``bias_gen`` flags calref above about 0.65 V, that is vddh above about 2.65 V, where
+       the sink can carry 1 mA through the resistor, as ``head_ok``. The controller needs
+       it to start and to continue a search.
      - The 1 ms vddh ramp variant of the sink bench (``make review-ramps``, power 1),
        recorded below: cal_done waits until vddh is up, and the trim and full-scale error
        equal those of the normal sequence.
@@ -88,10 +91,90 @@ simulations of the schematic unless a row says otherwise.
      - The trim range is set by the passives-against-transistors crossings, which the three
        corners never run. Slow transistors with low R and fast ones with high R spread I_0
        about 1.65:1.
-     - None yet. The crossing run below holds, but with one tap of margin at ss with bcs
-       passives before mismatch, so the case held for the plan and stays open.
-     - ``make crossings`` (the coverage bench at seven crossings, recorded below). The
-       30-sample mismatch run of the reference path is listed in ``signoff/pending``.
+     - The bias core's nMOS now runs at 4 uA/um, just above its zero-temperature-coefficient
+       point, so Vgs/R loses most of its temperature drift, and R1 sets the typical trim
+       near mid-range. Before mismatch the calibrated trims span 11 to 52 over the corners
+       and crossings, against 5 to 56 before. The replica's larger Vds still adds to the
+       spread at ss with bcs passives, where V_T is highest against a low gate overdrive.
+     - Row ``trim_coverage`` (the SAR's search on transistors, 30 mismatch samples at each
+       corner, at least 4 spare taps) and ``make crossings`` (the same with 30 samples at
+       each of the seven crossings), recorded below.
+   * - D1
+     - critical
+     - Calibrated, then stimulating with the calibration resistor switched away: a vddh dip
+       or a withdrawn calref drops bias_ok, and the controller searched again with code 63
+       into the electrode, up to 1.9 mA, until rst_n.
+     - The trim is held from success until the next rst_n. A later loss of ``bias_ok`` or
+       ``vdd_ok`` only parks the sink (run low, code_dac 0), which resumes at the held trim.
+       Only rst_n starts a new calibration.
+     - Controller testbench case D1 (trim held, no clock at code 63 after cal_done). The dip
+       bench at tt: vddh sags to 1.5 V for 5 us in phase 1 and calref is withdrawn for good
+       (rows ``dip_trim``, ``dip_overcurrent``, ``dip_ready``, ``dip_phase2``).
+   * - D2
+     - major
+     - A search that ended at trim 0 or 63 was discarded and repeated with no limit, code 63
+       throughout, so an open calibration switch kept sinking up to 1.44 mA.
+     - The range check of E4 makes every result from 0 to 62 genuine, the search runs at
+       most twice, and a failure raises the new output ``cal_fail`` with the sink parked
+       until rst_n.
+     - Controller testbench cases D2, comparator stuck at 0 and at 1: cal_fail after 49 and
+       53 clocks, with 4 and 8 clocks at code 63.
+   * - D3
+     - major
+     - The start-up bench judged settling against its own last sample, so a core that never
+       starts read 0 us and passed.
+     - The bench refuses a run whose bias current, averaged over its last 5 us, lies outside
+       16 to 34 uA (I_0 spans about 20 to 31 uA over the corners and crossings, a dead core
+       carries nA) or whose bias_ok is low at the end, and measures settling against that
+       mean.
+     - The planted fault ``tests/faults/startup_gate.patch`` (the start-up device's gate on
+       na) must fail ``spec:bias_startup``; run by hand it gave 0 uA at five of the six
+       start-up runs and 114 uA at ff_hot with the 1 ms ramp. ``tests/test_bias.py``.
+   * - E1
+     - critical
+     - vddh up, vdd ramped over 1 ms and rst_n released at vdd = 0.85 V: bias_ok reads high
+       but level_up does not switch, so the first search sees no current and the second
+       wakes half-way, holding a trim 42% high.
+     - A vdd detector on vddh (``vdd_ok``, trips near 0.9 V) and the read-back of run
+       through level_up and a level_down (``run_ok``) join the start conditions. run itself
+       rises only once bias_ok and vdd_ok are seen, and the cascode gate is held low in
+       the analog unless bias_gen's ok is high too (see the design notes).
+     - Controller testbench cases E1. The sink with vddh up, vdd over 1 ms and rst_n
+       released at 0.85 V (``make review-ramps``, power 4) at the three corners, recorded
+       below.
+   * - E2
+     - major
+     - A 5 us vddh sag to 1.5 V in phase 1 parked the sink, which resumed two clocks after
+       bias_ok returned, while the bias could still be 50% low.
+     - cal_done falls at a park and rises again only after bias_ok and vdd_ok have been
+       high for 20 clocks and run_ok is back.
+     - Controller testbench case E2. The dip bench (row ``dip_ready``: the current from 2 us
+       after cal_done rises again, against its value before the sag).
+   * - E3
+     - critical
+     - A 3 us headroom loss across the first decision at a low-trim corner kept the MSB and
+       held trim 32, 21% high, because headroom gated only the start.
+     - A loss of any start condition in the range check or the search aborts it (code_dac 0
+       within three clocks) and counts against two attempts. A result is taken only after
+       three more clocks in good condition, so a loss at the last decision is seen too.
+     - Controller testbench cases E3 and a loss at the last decision.
+   * - E4
+     - major
+     - A stray rst_n pulse during stimulation started a search at code 63 into the electrode,
+       and with calref withdrawn the wait never ended.
+     - The settle runs with code_dac 0, a range check (trim 63 must give cmp 1, trim 0 cmp
+       0) comes first and raises cal_fail at once, and the wait for the start conditions
+       times out after 4096 clocks into cal_fail.
+     - Controller testbench cases E4: 4 clocks at code 63, then cal_fail; with head_ok low,
+       cal_fail after 4098 clocks and no clock at code 63.
+   * - E5
+     - major
+     - A repeated search restarted the settle and finished past 100 us, and the testbench
+       counted from its own start.
+     - No result is discarded with supplies in range, and calibration time is counted from
+       the release of rst_n.
+     - Controller testbench case E5 (82 clocks from the release for every target 0 to 62)
+       and the sink's ``calibration_time`` row at every corner.
 
 Recorded runs
 -------------

@@ -1,6 +1,6 @@
 * cascode: guard, cascode, gate limiter and run pull-down
 
-.subckt cascode out x cg run_b ilim vddh vss
+.subckt cascode out x cg run ok ilim vddh vss
 
 * Gate on vddh: with out up to vddh + 1.0 V no hv device sees more than about 2.3 V.
 xguard out vddh mid vss sg13_hv_nmos w=200u l=0.45u ng=20 $ deep triode, about 20 mV at 1 mA
@@ -18,7 +18,13 @@ xlim vss ilim cg cg sg13_hv_pmos w=4u l=0.45u $ own well on cg, no body effect
 * at 0.1 ns steps, so it gets 0.1 pF to vddh, which still lets it fall in about 10 ns.
 xcil ilim vddh cap_cmim w=8u l=8u $ 0.1 pF
 
-* Held low unless run, so an unpowered logic domain leaves the sink off.
+* Held low unless both run and the bias's ok, so an unpowered logic domain leaves the sink
+* off, and so does a bias that is not regulating: with no bias, the amplifier's output runs
+* up to vddh as vddh ramps, and with every unit off nothing pulls X back down.
+xen1 run_b run vddh vddh sg13_hv_pmos w=2u l=0.5u $ logic gate, minimum-ish
+xen2 run_b ok vddh vddh sg13_hv_pmos w=2u l=0.5u $ logic gate, minimum-ish
+xen3 run_b run nen vss sg13_hv_nmos w=2u l=0.5u $ series pair of the nand
+xen4 nen ok vss vss sg13_hv_nmos w=2u l=0.5u $ series pair of the nand
 xpd cg run_b vss vss sg13_hv_nmos w=2u l=0.45u $ sinks well over reg_amp's output current
 
 * X has no other path to ground while every unit is off, and the vddh ramp couples it up

@@ -4,7 +4,7 @@
 * The sense line reaches the amplifier through sense_out and sense_in, which the top joins,
 * so the loop bench can open it.
 .subckt joitrim_loop out vref sense_out sense_in iamp ilim t code0 code1 code2 code3 code4 code5
-+ run_b vddh vdd vss
++ run ok vddh vdd vss
 
 xdrv code0 code1 code2 code3 code4 code5 g0 g1 g2 g3 g4 g5 vdd vss code_driver
 xarr d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 s4 s5 g0 g1 g2 g3 g4 g5 t srep vdd vss unit_array
@@ -12,7 +12,7 @@ xarr d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 s4 s5 g0 g1 g2 g3 g4 g5 t srep vdd vss unit_a
 * drawn straps of the array and its star join, force and Kelvin sense
 xwire d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 s4 s5 srep x sense_out vss unit_array_wiring
 
-xcas out x cg run_b ilim vddh vss cascode
+xcas out x cg run ok ilim vddh vss cascode
 xamp vref sense_in cg iamp vddh vss reg_amp
 
 * Wire loads outside the array, whose own wiring is extracted. The star join and the force

@@ -1,6 +1,6 @@
 // joitrim_ctrl: power-up trim of Vref and the stimulus code multiplexer.
-// After reset we raise run with the DAC at zero and wait until bias, calref headroom and
-// vdd-good have held together for the settle count. A range check at trim 63 and trim 0
+// After reset we raise run with the DAC at zero once bias and vdd are good, and wait until
+// they, calref headroom and the read-back of run have held together for the settle count. A range check at trim 63 and trim 0
 // then comes ahead of a 6-bit SAR on trim, both with the DAC at full scale, and a lost
 // condition aborts them. The trim found is held until the next reset, and a later loss of
 // bias or vdd only parks the sink until both have been back for the resume count.
@@ -232,7 +232,7 @@ module joitrim_ctrl (
       retried    <= retried_next;
       wait_count <= wait_next;
       hold_count <= hold_next;
-      run        <= (state_next != PARK) && (state_next != FAIL);
+      run        <= (state_next != PARK) && (state_next != FAIL) && (state_next != WAIT || powered);
       full_scale <= (state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||
                     (state_next == SEARCH);
       cmp_clk    <= ((state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||

@@ -47,6 +47,8 @@ module joitrim_ctrl_tb;
   // Run records, cleared at each release of rst_n
   int edges = 0;
   int release_edge = 0;
+  int powered_edge = 0;
+  bit first_run = 1'b1;
   int good_since = 0;
   int full_clocks = 0;
   int dac_full_clocks = 0;
@@ -103,9 +105,19 @@ module joitrim_ctrl_tb;
       fail("comparator clocked after calibration");
   end
 
+  // Before a calibration has succeeded, run rises only once the synchronisers have seen
+  // bias_ok and vdd_ok, and the first time within five clocks of both and the release.
   always @(posedge run) begin
-    if (!success_seen && edges - release_edge > 3)
-      fail($sformatf("run rose %0d clocks after the release of rst_n", edges - release_edge));
+    if (!success_seen) begin
+      if (!(bias_ok && vdd_ok))
+        fail("run rose without bias_ok and vdd_ok");
+      else if (edges - powered_edge < 2)
+        fail($sformatf("run rose %0d clocks after bias_ok and vdd_ok", edges - powered_edge));
+      else if (first_run && edges - (release_edge > powered_edge ? release_edge : powered_edge) > 5)
+        fail($sformatf("run rose %0d clocks after the release of rst_n and %0d after bias_ok and vdd_ok",
+                       edges - release_edge, edges - powered_edge));
+    end
+    first_run = 1'b0;
   end
 
   // Invariants, checked halfway between clock edges
@@ -117,6 +129,7 @@ module joitrim_ctrl_tb;
     end
 
     if (!(bias_ok && head_ok && vdd_ok && run_ok)) good_since = edges;
+    if (!(bias_ok && vdd_ok)) powered_edge = edges;
 
     if (run !== 1'b1 && code_dac !== 6'd0)
       fail($sformatf("code_dac %0d while run is low", code_dac));
@@ -224,6 +237,7 @@ module joitrim_ctrl_tb;
     #(PERIOD / 4);
     clear_records();
     release_edge = edges;
+    first_run = 1'b1;
     rst_n = 1'b1;
   endtask
 
@@ -344,6 +358,7 @@ module joitrim_ctrl_tb;
     #300;
     clear_records();
     release_edge = edges;
+    first_run = 1'b1;
     rst_n = 1'b1;
   endtask
 
@@ -557,7 +572,7 @@ module joitrim_ctrl_tb;
     clocks(2000);
     shifter_ok = 1'b1;
     clocks(1000);
-    if (pulses != 0 || full_clocks != 0 || cal_done !== 1'b0 || cal_fail !== 1'b0 || run !== 1'b1)
+    if (pulses != 0 || full_clocks != 0 || cal_done !== 1'b0 || cal_fail !== 1'b0 || run !== 1'b0)
       fail("E1 late: activity before vdd_ok");
     off_edge();
     vdd_ok = 1'b1;

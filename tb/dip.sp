@@ -47,6 +47,8 @@ let t_end = @vt_end[dc]
 let t_before0 = t_p1 + 10u
 let t_before1 = t_sag - 2u
 let t_trim_before = t_sag - 1u
+let t_trim_after = t_end - 1u
+let t_code_off = t_p1 + 100u - 10n
 let bin_start = t_p1_on
 let bin_stop = bin_start + 1u
 let bin_worst = 0
@@ -63,12 +65,12 @@ meas tran m_b2 find v(trim2) at=$&t_trim_before
 meas tran m_b3 find v(trim3) at=$&t_trim_before
 meas tran m_b4 find v(trim4) at=$&t_trim_before
 meas tran m_b5 find v(trim5) at=$&t_trim_before
-meas tran m_a0 find v(trim0) at=$&t_end
-meas tran m_a1 find v(trim1) at=$&t_end
-meas tran m_a2 find v(trim2) at=$&t_end
-meas tran m_a3 find v(trim3) at=$&t_end
-meas tran m_a4 find v(trim4) at=$&t_end
-meas tran m_a5 find v(trim5) at=$&t_end
+meas tran m_a0 find v(trim0) at=$&t_trim_after
+meas tran m_a1 find v(trim1) at=$&t_trim_after
+meas tran m_a2 find v(trim2) at=$&t_trim_after
+meas tran m_a3 find v(trim3) at=$&t_trim_after
+meas tran m_a4 find v(trim4) at=$&t_trim_after
+meas tran m_a5 find v(trim5) at=$&t_trim_after
 let trim_before = (m_b0 gt half) + 2 * (m_b1 gt half) + 4 * (m_b2 gt half) + 8 * (m_b3 gt half) + 16 * (m_b4 gt half) + 32 * (m_b5 gt half)
 let trim_after = (m_a0 gt half) + 2 * (m_a1 gt half) + 4 * (m_a2 gt half) + 8 * (m_a3 gt half) + 16 * (m_a4 gt half) + 32 * (m_a5 gt half)
 echo "trim = $&trim_before"
@@ -88,14 +90,15 @@ let over = (bin_worst / 1m - 1) * 100
 echo "over_pct = $&over"
 
 * Current once ready again: cal_done's second rise is the resume after the sag. The
-* code follows from that edge, so the first 2 us (the settling limit) are left out.
+* code follows from that edge, so the first 2 us (the settling limit) are left out, and
+* the window ends where the code falls at the end of the phase.
 meas tran m_before avg i(vout) from=$&t_before0 to=$&t_before1
 meas tran m_resume when v(cal_done)=$&half rise=2
 let resume_us = (m_resume - t_sag) * 1e6
 echo "resume_us = $&resume_us"
 let t_ready = m_resume + 2u
-meas tran m_high max i(vout) from=$&t_ready to=$&t_p1_off
-meas tran m_low min i(vout) from=$&t_ready to=$&t_p1_off
+meas tran m_high max i(vout) from=$&t_ready to=$&t_code_off
+meas tran m_low min i(vout) from=$&t_ready to=$&t_code_off
 let ready_error = 100 * max(abs(m_high / m_before - 1), abs(m_low / m_before - 1))
 echo "ready_error_pct = $&ready_error"
 

@@ -16,12 +16,12 @@ xladder t vref t0 t1 t2 t3 t4 t5 vdd 0 trim_ladder
 vtrim trim_n 0 32
 xtrim trim_n t0 t1 t2 t3 t4 t5 decoder level={vdd}
 
-vrun run_b 0 0
+vrun run_h 0 {vddh}
 vcode code_n 0 63
 xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 
 * probe: closed at DC through 1 GH, driven at AC through 1 F
-xloop out vref sense_out sense_in iamp ilim t c0 c1 c2 c3 c4 c5 run_b vddh vdd 0 joitrim_loop
+xloop out vref sense_out sense_in iamp ilim t c0 c1 c2 c3 c4 c5 run_h ok vddh vdd 0 joitrim_loop
 lprobe sense_out sense_in 1g
 cprobe sense_in inj 1
 vinj inj 0 dc 0 ac 1
