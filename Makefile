@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables test sink review-ramps crossings generated clean
+.PHONY: all tables test sink review-ramps generated clean
 
 all: rtl tables layout
 
@@ -26,16 +26,17 @@ test: rtl logic generated layout-generated
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole circuit at the typical corner
-sink: rtl
+sink: rtl layout
 	$(SIGNOFF) sim signoff/joitrim.toml sink --corner tt
 
-# sink with other rail orders and vddh ramps (design review R6); results go in doc/design_review.rst
-review-ramps: rtl
+# sink with other rail orders and vddh ramps (design review R6, E1); results go in doc/design_review.rst
+JOBS ?= 4
+review-ramps: rtl layout
 	mkdir -p build/review
-	for power in 1 2 3; do \
-	  $(SIGNOFF) sim signoff/joitrim.toml sink --corner tt --at power=$$power \
-	    --out build/review/power_$$power | tee build/review/power_$$power.log; \
-	done
+	$(SIGNOFF) sim signoff/joitrim.toml sink --corner tt,ss_cold,ff_hot --at power=1,2,3 -j $(JOBS) \
+	  --out build/review/ramps | tee build/review/ramps.log
+	$(SIGNOFF) sim signoff/joitrim.toml sink --corner tt,ss_cold,ff_hot --at power=4 -j $(JOBS) \
+	  --out build/review/ramps_vdd_last | tee build/review/ramps_vdd_last.log
 
 # trim coverage at the crossings of the specification's ranges; results go in doc/design_review.rst
 crossings:

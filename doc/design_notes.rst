@@ -229,3 +229,29 @@ The throw-away scripts of the first cut in `tb/dev` are gone. The comparator's o
 decision runs and the level shifter's start-up became the `comparator` and `shifter`
 benches (`make blocks`), the regulation-loop deck is covered by the loop bench, and the
 controller's co-simulation deck by the sink bench.
+
+Calibration on a rising vdd read 5.6% low
+-----------------------------------------
+With vddh up, vdd ramped over 1 ms and rst_n released at vdd = 0.85 V (sink, power 4, tt),
+the calibration ran as soon as vdd-good held, at vdd of about 0.95 V, and chose trim 29.
+With vdd at 1.2 V the full scale then sank 5.58% low. The replica cancels the units' gate
+drive only to first order: its drain sits at V_T, about 1.5 times Vref, so full scale
+moves about 2.2% per 100 mV of vdd. When vdd_ok is seen low while bias_ok is high (vdd
+coming up after vddh), the controller now waits until vdd-good has held for 1024 clocks,
+the slowest vdd ramp allowed, and the wait for the start conditions times out after 8192
+clocks. With vddh last, both flags rise together and the normal 40 clocks apply. The rule
+only helps if vdd_ok is still low when rst_n is released: at ff_hot the first vdd detector
+tripped at 0.80 V, below the 0.85 V release, no wait was taken and the full scale came out
+11.9% high. The detector's nMOS is now 3/4 um, which trips at 0.84 to 1.02 V over the
+corners and crossings (0.875 V at ff_hot, 1.02 V at ss, 0 C with bcs passives, 60 mV below
+the lowest vdd). A calibrated part whose vdd later moves across its range still moves with
+it, by up to about 2.6% over 1.08 to 1.32 V, which no row covers.
+
+bias_ok high at low vddh
+------------------------
+In the sink with vddh ramped over 1 us, bias_gen's ok rose for about 0.2 us while vddh
+passed 0.93 to 1.6 V, before the core regulates. The mirror that should hold nd high is
+starved there while the copy of the core's nMOS already conducts. It does no harm as it
+stands, because run needs the synchronised bias_ok and vdd_ok, and a calibration also
+needs head_ok (vddh above about 2.65 V) for 40 clocks, but the flag is not a reliable
+vddh detector below about 1.6 V.

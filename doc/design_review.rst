@@ -222,49 +222,98 @@ current is at most 1.000 mA, and the spare taps are its distance to the nearer e
 These were run before the limiter replica was made smaller, which moves full scale by
 well under one tap.
 
-Rail orders, from ``make review-ramps`` on the schematic at tt (sink bench, reset released
-with vdd at 15 us, or at 35 us when vdd comes second). Calibration time is counted from the
-reset release, so it includes the wait for vddh.
+Rail orders, from ``make review-ramps`` (sink bench, unit array extracted). Reset is
+released with vdd at 15 us, or at 35 us when vdd comes second, and calibration time is
+counted from that release, so it includes any wait for vddh. Power 0 is the sink run of
+every CI run.
 
 .. list-table::
    :header-rows: 1
 
    * - power
      - sequence
+     - corner
      - cal_done after reset
      - trim
      - full-scale error
      - phase errors
      - highest V(X)
-   * - 0
-     - both rails over 10 us (the CI sink run)
-     - 66.5 us
-     - 31
-     - -0.74%
-     - -0.85%, -0.85%
-     - 0.76 V
    * - 1
      - vdd first, vddh over 1 ms from 20 us
-     - 873.5 us
-     - 31
-     - -0.74%
-     - -0.85%, -0.84%
+     - tt
+     - 882.5 us
+     - 33
+     - -0.91%
+     - -1.03%, -1.02%
+     - 0.83 V
+   * - 1
+     -
+     - ss_cold
+     - 984.5 us
+     - 36
+     - -0.52%
+     - -0.66%, -0.65%
+     - 0.73 V
+   * - 1
+     -
+     - ff_hot
+     - 789.5 us
+     - 30
+     - -0.78%
+     - -0.81%, -0.78%
      - 0.76 V
    * - 2
      - vdd first, vddh over 1 us at 20 us
-     - 71.5 us
-     - 31
-     - -0.74%
-     - -0.85%, -0.84%
+     - tt
+     - 84.5 us
+     - 33
+     - -0.91%
+     - -1.03%, -1.02%
+     - 0.82 V
+   * - 2
+     -
+     - ss_cold
+     - 84.5 us
+     - 36
+     - -0.52%
+     - -0.66%, -0.65%
+     - 0.73 V
+   * - 2
+     -
+     - ff_hot
+     - 85.5 us
+     - 30
+     - -0.78%
+     - -0.81%, -0.78%
      - 0.76 V
    * - 3
      - vddh first over 1 us, vdd at 20 us
-     - 66.5 us
-     - 31
-     - -0.74%
-     - -0.85%, -0.85%
+     - tt
+     - 81.5 us
+     - 33
+     - -0.91%
+     - -1.03%, -1.02%
+     - 0.82 V
+   * - 3
+     -
+     - ss_cold
+     - 81.5 us
+     - 36
+     - -0.52%
+     - -0.66%, -0.65%
+     - 0.73 V
+   * - 3
+     -
+     - ff_hot
+     - 81.5 us
+     - 30
+     - -0.78%
+     - -0.81%, -0.78%
      - 0.76 V
 
-With the 1 ms ramp, bias_ok rises when vddh passes about 2.65 V (at about 822 us) and the
-search ends 66 us later, so the trim is the same as with both rails up. These variants have
-not been run at ss_cold or ff_hot.
+In every variant the trim and the full-scale error equal those of the normal sequence at
+the same corner, so the calibration neither starts early nor takes a half-powered
+decision. With the 1 ms vddh ramp, calibration waits for head_ok (vddh above about 2.65 V)
+and ends 80 to 85 us later.
+
+VDD_LAST_TABLE

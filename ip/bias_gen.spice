@@ -33,10 +33,10 @@ xmp8 nc np vddh vddh sg13_hv_pmos w=5u l=4u $ I/8
 xmw2 nc vss vddh vddh sg13_hv_pmos w=0.5u l=40u $ weak default
 xmn10 nc calref vss vss sg13_hv_nmos w=20u l=2u $ trips at about 4 uA
 
-* vdd detector: xmv carries I/8 once vdd is above about 0.9 V.
+* vdd detector: xmv carries I/8 once vdd is above about 0.94 V (tt).
 xmp11 nv np vddh vddh sg13_hv_pmos w=5u l=4u $ I/8
 xmw3 nv vss vddh vddh sg13_hv_pmos w=0.5u l=40u $ weak default
-xmv nv vdd vss vss sg13_hv_nmos w=2u l=2u $ 1.5 uA/um at the trip point
+xmv nv vdd vss vss sg13_hv_nmos w=3u l=4u $ trips at 0.84 to 1.02 V over the corners and crossings
 
 * outputs, each high when good
 xio1 ok nd vddh vddh sg13_hv_pmos w=2u l=0.5u $ logic gate, minimum-ish

@@ -1,6 +1,7 @@
 // joitrim_ctrl: power-up trim of Vref and the stimulus code multiplexer.
 // After reset we raise run with the DAC at zero once bias and vdd are good, and wait until
-// they, calref headroom and the read-back of run have held together for the settle count. A range check at trim 63 and trim 0
+// they, calref headroom and the read-back of run have held together for the settle count,
+// and for 1 ms if vdd came up after vddh. A range check at trim 63 and trim 0
 // then comes ahead of a 6-bit SAR on trim, both with the DAC at full scale, and a lost
 // condition aborts them. The trim found is held until the next reset, and a later loss of
 // bias or vdd only parks the sink until both have been back for the resume count.
@@ -27,9 +28,15 @@ module joitrim_ctrl (
   localparam int SETTLE_CYCLES = 40;
   localparam int RESUME_CYCLES = 20;
 
+  // The full scale moves about 2% per 100 mV of vdd, so a calibration taken on a rising
+  // vdd reads high. When vdd_ok is seen low while bias_ok is high, vdd is still coming up
+  // after vddh, and we wait until vdd-good has held for 1 ms, the slowest vdd ramp we
+  // allow. vddh coming up last raises both flags together and needs no such wait.
+  localparam int RAMP_CYCLES = 1024;
+
   // The wait for the start conditions must outlast the slowest vddh ramp (about 4 ms)
-  // and the settle count after it.
-  localparam int TIMEOUT_CYCLES = 4096;
+  // and the settle counts after it.
+  localparam int TIMEOUT_CYCLES = 8192;
 
   // A condition lost just before the last decision reaches the state machine up to three
   // clocks later, so the result is only taken after three more clocks in good condition.
@@ -43,6 +50,8 @@ module joitrim_ctrl (
   localparam logic [5:0] SETTLE_LAST = 6'(SETTLE_CYCLES - 1);
   localparam logic [5:0] RESUME_LAST = 6'(RESUME_CYCLES - 1);
   localparam logic [5:0] CONFIRM_LAST = 6'(CONFIRM_CYCLES - 1);
+  localparam int RAMP_BITS = $clog2(RAMP_CYCLES);
+  localparam logic [RAMP_BITS-1:0] RAMP_LAST = RAMP_BITS'(RAMP_CYCLES - 1);
 
   typedef enum logic [3:0] {
     WAIT,
@@ -68,6 +77,9 @@ module joitrim_ctrl (
   logic       retried, retried_next;
   logic [WAIT_BITS-1:0] wait_count, wait_next;
   logic [5:0] hold_count, hold_next;
+  logic [1:0] prime;
+  logic       late;
+  logic [RAMP_BITS-1:0] ramp_count;
 
   // Reset: asserted at once, released on the clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -85,6 +97,20 @@ module joitrim_ctrl (
     end else begin
       sample <= {bias_ok, head_ok, vdd_ok, run_ok};
       seen   <= sample;
+    end
+  end
+
+  // Late vdd: vdd_ok low with bias_ok high once the synchronisers are primed
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      prime      <= 2'd0;
+      late       <= 1'b0;
+      ramp_count <= '0;
+    end else begin
+      if (prime != 2'd3) prime <= prime + 2'd1;
+      if (prime == 2'd3 && seen[3] && !seen[1] && state == WAIT) late <= 1'b1;
+      if (!(seen[1] && seen[0]))    ramp_count <= '0;
+      else if (ramp_count != RAMP_LAST) ramp_count <= ramp_count + 1'b1;
     end
   end
 
@@ -112,8 +138,8 @@ module joitrim_ctrl (
     case (state)
       WAIT: begin
         wait_next = wait_count + 1'b1;
-        hold_next = start_ok ? hold_count + 6'd1 : 6'd0;
-        if (start_ok && hold_count == SETTLE_LAST) begin
+        hold_next = !start_ok ? 6'd0 : (hold_count == SETTLE_LAST ? hold_count : hold_count + 6'd1);
+        if (start_ok && hold_count == SETTLE_LAST && (!late || ramp_count == RAMP_LAST)) begin
           state_next = CHECK_HIGH;
           phase_next = 2'd0;
           trim_next  = 6'd63;

@@ -7,7 +7,8 @@ module joitrim_ctrl_tb;
   localparam time PERIOD = 1000ns;
   localparam int SETTLE_CYCLES = 40;
   localparam int RESUME_CYCLES = 20;
-  localparam int TIMEOUT_CYCLES = 4096;
+  localparam int TIMEOUT_CYCLES = 8192;
+  localparam int RAMP_CYCLES = 1024;
   localparam int RANGE_CHECK_CYCLES = 8;
   localparam int SEARCH_CYCLES = 24;
   localparam int MAX_CAL_CYCLES = 100;
@@ -578,10 +579,28 @@ module joitrim_ctrl_tb;
     vdd_ok = 1'b1;
     mark = edges;
     wait_for_end(TIMEOUT_CYCLES + 100, taken);
-    if (cal_done !== 1'b1 || trim !== 6'd30 || attempts != 1)
-      fail($sformatf("E1 late: cal_done %b cal_fail %b trim %0d", cal_done, cal_fail, trim));
+    if (cal_done !== 1'b1 || trim !== 6'd30 || attempts != 1 || edges - mark < RAMP_CYCLES)
+      fail($sformatf("E1 late: cal_done %b cal_fail %b trim %0d after %0d clocks", cal_done, cal_fail, trim, edges - mark));
     close_case("E1 vdd-good late", $sformatf("run_ok after 2000 and vdd_ok after 3000 clocks, cal_done %0d clocks after vdd_ok, trim %0d",
                                              edges - mark, trim));
+
+    // vddh last: bias_ok and vdd_ok rise together after the release, so no 1 ms wait
+    open_case();
+    target = 41;
+    cmp_mode = CMP_TRIM;
+    set_conditions(1'b0, 1'b0, 1'b0, 1'b1);
+    hold_reset();
+    release_reset();
+    clocks(500);
+    off_edge();
+    bias_ok = 1'b1;
+    head_ok = 1'b1;
+    vdd_ok = 1'b1;
+    mark = edges;
+    wait_for_end(500 + MAX_CAL_CYCLES * 2, taken);
+    if (cal_done !== 1'b1 || trim !== 6'd41 || edges - mark >= MAX_CAL_CYCLES)
+      fail($sformatf("vddh last: cal_done %b trim %0d after %0d clocks", cal_done, trim, edges - mark));
+    close_case("vddh last", $sformatf("cal_done %0d clocks after bias_ok and vdd_ok, trim %0d", edges - mark, trim));
 
     // E3: headroom lost across the first SAR decision, then in both attempts
     open_case();
@@ -675,10 +694,10 @@ module joitrim_ctrl_tb;
     release_reset();
     clocks(20);
     off_edge();
-    vdd_ok = 1'b0;
+    bias_ok = 1'b0;
     clocks(2);
     off_edge();
-    vdd_ok = 1'b1;
+    bias_ok = 1'b1;
     clocks(30);
     off_edge();
     head_ok = 1'b0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID, triode and inverter-delay tables for the SG13G2 devices used in Joitrim."""
+"""gm/ID, triode, bias-temperature and inverter-delay tables for the SG13G2 devices used in Joitrim."""
 
 import argparse
 import csv
@@ -124,6 +124,29 @@ def triode_table(corner):
     return rows
 
 
+def vgs_temperature_table(process):
+    """Vgs of a diode-connected hv nMOS of L 4 um against current density and temperature.
+
+    The bias core's device sits where Vgs hardly moves with temperature."""
+    width, length = 10.0, 4.0
+    rows = []
+    for temp in [0, 27, 85]:
+        deck = (
+            "bias temperature table\n" + header(process, temp)
+            + "ii 0 d 1u\n"
+            + f"xm d d 0 0 sg13_hv_nmos w={width}u l={length}u\n"
+            + f".control\nsave v(d)\ndc ii {0.5 * width}u {8 * width}u {0.5 * width}u\n"
+            + "wrdata table.txt v(d)\n.endc\n.end\n"
+        )
+        with tempfile.TemporaryDirectory() as work:
+            run_deck(deck, work)
+            data = read_wrdata(Path(work) / "table.txt", 1)
+        for current, vgs in data:
+            rows.append({"process": process, "temp": temp, "l_um": length,
+                         "id_per_w_ua_um": round(current / width * 1e6, 3), "vgs": vgs})
+    return rows
+
+
 def delay_table(corner):
     """Fan-out-of-4 delay of an lv inverter chain on vdd, per nMOS width (pMOS twice as wide)."""
     process, temp, vdd, _ = CORNERS[corner]
@@ -181,9 +204,11 @@ def main():
         ]
         triode_jobs = [pool.submit(triode_table, corner) for corner in CORNERS]
         delay_jobs = [pool.submit(delay_table, corner) for corner in CORNERS]
+        bias_jobs = [pool.submit(vgs_temperature_table, process) for process in ["ss", "tt", "ff"]]
         write_csv(out / "gmid.csv", [row for job in gmid_jobs for row in job.result()])
         write_csv(out / "triode.csv", [row for job in triode_jobs for row in job.result()])
         write_csv(out / "delay.csv", [row for job in delay_jobs for row in job.result()])
+        write_csv(out / "bias_vgs.csv", [row for job in bias_jobs for row in job.result()])
     print(f"tables written to {out}")
     return 0
 

@@ -6,7 +6,8 @@
 * 1: vdd first, reset with it, vddh ramped over 1 ms from 20 us
 * 2: vdd first, reset with it, vddh ramped over 1 us at 20 us
 * 3: vddh first over 1 us, vdd at 20 us and reset with it
-* 4: vddh first over 10 us, vdd ramped over 1 ms from 20 us, reset released at vdd = 0.85 V
+* 4: vddh first over 10 us, vdd ramped over 1 ms from 20 us, reset released at vdd = 0.85 V;
+*    the controller then waits 1 ms more for vdd, so the schedule starts 1.1 ms later
 .param power=0
 .param vdd_delay={power==3 || power==4 ? 20u : 0}
 .param vdd_ramp={power==4 ? 1m : 10u}
@@ -23,7 +24,8 @@ brst rst_s 0 v = v(vdd) * min(max((time - {t_rst}) / 1n, 0), 1)
 bref calref_s 0 v = max(v(vddh) - 2.000, 0)
 
 * schedule from the time both rails and reset are up
-.param t_base={max(max(vdd_delay+vdd_ramp, vddh_delay+vddh_ramp), t_rst)}
+.param t_late={power==4 ? 1.1m : 0}
+.param t_base={max(max(vdd_delay+vdd_ramp, vddh_delay+vddh_ramp), t_rst) + t_late}
 .param t_fs0={t_base+90u} t_fs1={t_base+100u}
 .param t_cal_off={t_base+103u}
 .param t_p1_on={t_base+104u} t_p1={t_base+105u} t_p1_off={t_base+206u}
