@@ -14,6 +14,7 @@ build/tables/gmid.csv: scripts/tables.py
 
 include rtl/rtl.mk
 include layout/layout.mk
+include review/review.mk
 
 # generated netlists are committed; this checks they match their generators
 generated:
@@ -37,11 +38,6 @@ review-ramps: rtl layout
 	  --out build/review/ramps | tee build/review/ramps.log
 	$(SIGNOFF) sim signoff/joitrim.toml sink --corner tt,ss_cold,ff_hot --at power=4 -j $(JOBS) \
 	  --out build/review/ramps_vdd_last | tee build/review/ramps_vdd_last.log
-
-# trim coverage at the crossings of the specification's ranges; results go in doc/design_review.rst
-crossings:
-	mkdir -p build/review
-	$(SIGNOFF) sim review/crossings.toml coverage --out build/review/crossings | tee build/review/crossings.log
 
 clean:
 	rm -rf build spec

@@ -81,3 +81,70 @@ def trim_coverage(currents, target=1e-3):
     below = [k for k in range(64) if currents[k] <= target]
     trim = below[-1] if below else 0
     return trim, trim, 63 - trim
+
+
+def comparator_trip(trials, resolution):
+    """Input-referred trip point of a comparator from (overdrive, cmp level) trials.
+
+    The level is a share of the comparator's rail, and cmp must be 1 below the trip
+    point and 0 above it. A level between 10% and 90% is an undecided latch, and the
+    trials must bracket the trip point within `resolution`."""
+    high, low = [], []
+    for overdrive, level in trials:
+        if level > 0.9:
+            high.append(overdrive)
+        elif level < 0.1:
+            low.append(overdrive)
+        else:
+            raise MeasurementError(f"cmp undecided at {level:.2f} of the rail, {overdrive * 1e3:.3f} mV")
+    if not high or not low:
+        raise MeasurementError("the trials do not bracket the trip point")
+    if not max(high) < min(low):
+        raise MeasurementError("cmp is not 1 below the trip point and 0 above it")
+    gap = min(low) - max(high)
+    if gap > resolution:
+        raise MeasurementError(f"trip point bracketed only within {gap * 1e3:.3f} mV")
+    return (max(high) + min(low)) / 2
+
+
+
+def comparator(trials, decisions, resolution=0.1e-3, overdrive=1e-3):
+    """Offset, hysteresis and decision time of a comparator, in V and s.
+
+    `trials` are (start, overdrive, level) rows of a trip point search and `decisions`
+    (start, overdrive, level, delay) rows, where start is the overdrive that set cmp
+    before the trial: above zero it left cmp at 0, below zero at 1. Each decision must
+    flip cmp from its start with `overdrive` beyond the trip point of that start. The
+    offset is the trip point farther from zero, and the delay the longer one."""
+    if any(row[0] == 0 for row in trials):
+        raise MeasurementError("a trial starts from no known state")
+    trips = {}
+    for state, sign in (("low", 1), ("high", -1)):
+        rows = [(row[1], row[2]) for row in trials if row[0] * sign > 0]
+        trips[state] = comparator_trip(rows, resolution)
+
+    delays = {}
+    for row in decisions:
+        start, beyond, level, delay = row
+        state = "low" if start > 0 else "high"
+        if state in delays:
+            raise MeasurementError(f"two decisions from cmp {state}")
+        flipped = level > 0.9 if state == "low" else level < 0.1
+        if not flipped:
+            raise MeasurementError(f"cmp did not leave {state} at {beyond * 1e3:.3f} mV")
+        wanted = trips[state] + (-overdrive if state == "low" else overdrive)
+        if abs(beyond - wanted) > resolution:
+            raise MeasurementError(f"decision from cmp {state} is not {overdrive * 1e3:g} mV beyond the trip point")
+        if not delay > 0:
+            raise MeasurementError(f"decision time {delay:.4g} s is not positive")
+        delays[state] = delay
+    if len(delays) != 2:
+        raise MeasurementError("expected one decision from each state")
+
+    return {
+        "offset": max(trips.values(), key=abs),
+        "hysteresis": trips["low"] - trips["high"],
+        "rise": delays["low"],
+        "fall": delays["high"],
+        "decision": max(delays.values()),
+    }
