@@ -317,3 +317,42 @@ decision. With the 1 ms vddh ramp, calibration waits for head_ok (vddh above abo
 and ends 80 to 85 us later.
 
 VDD_LAST_TABLE
+
+Comparator and level shifter, from ``make blocks`` (``review/blocks.toml``, schematic):
+the comparator's offset with 30 mismatch samples at each corner, its decision time at
+1 mV beyond the trip point, and the level shifter with vdd absent and once vdd is up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - offset, worst of 30 samples
+     - 9 mV
+     - -5.51 mV
+     - -4.05 mV
+     - -7.90 mV
+   * - decision at cm 1.0 and 1.6 V
+     - 50 ns
+     - 19.7, 28.4 ns
+     - 22.3, 36.9 ns
+     - 19.8, 26.4 ns
+   * - level_up output with vdd absent, 1 us and 1 ms ramps
+     - 0.3 V
+     - 0.134, 0.067 V
+     - 0.146, 0.091 V
+     - 0.108, 0.079 V
+   * - level_up edge once vdd is up, slowest of four
+     - 50 ns
+     - 1.95 ns
+     - 3.29 ns
+     - 1.63 ns
+
+The offset is mostly systematic (mean -3.1 mV at ff_hot): sense sits behind the 2.00 kohm
+resistor and calref behind the bench's 100 ohm, so the kickback of the StrongARM's
+regeneration lands unequally. A scratch run with calref behind 2 kohm too gave about
+0.2 mV. Matching the source resistances inside the IP is left for a later change, and the
+row holds with 1.1 mV to spare at ff_hot.

@@ -5,15 +5,15 @@
 vh vddh 0 {vddh}
 vd vdd 0 {vdd}
 
-* output into the electrode's 1 kohm at about its mid-phase level
-vout outs 0 {vddh-1.5}
+* output into the electrode's 1 kohm, its capacitor charged to 0.5 V as in mid-phase
+vout outs 0 {vddh-0.5}
 rout outs out 1k
 
-* Vref from the ladder at mid trim, as in calibration
+* Vref from the ladder, at the trim found below
 xbias t iamp ilim calref vdd ok head vok vddh 0 bias_gen
 vcal calref 0 {vddh-2.000}
 xladder t vref t0 t1 t2 t3 t4 t5 vdd 0 trim_ladder
-vtrim trim_n 0 32
+vtrim trim_n 0 0
 xtrim trim_n t0 t1 t2 t3 t4 t5 decoder level={vdd}
 
 vrun run_h 0 {vddh}
@@ -36,6 +36,24 @@ let worst_code = 0
 let ugf = 0
 let phase_unity = 0
 let f_unity = 0
+let trim = 0
+let step = 32
+let trial = 0
+
+* The largest trim whose full scale is at most 1 mA, as the SAR finds it, so the output
+* stays inside its compliance at every corner.
+alter vcode dc = 63
+while step >= 1
+  let trial = trim + step
+  alter vtrim dc = $&trial
+  op
+  if -i(vout) <= 1m
+    let trim = trial
+  end
+  let step = floor(step / 2)
+end
+alter vtrim dc = $&trim
+echo "trim = $&trim"
 
 while code < 64
   alter vcode dc = $&code
