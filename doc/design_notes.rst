@@ -255,3 +255,13 @@ starved there while the copy of the core's nMOS already conducts. It does no har
 stands, because run needs the synchronised bias_ok and vdd_ok, and a calibration also
 needs head_ok (vddh above about 2.65 V) for 40 clocks, but the flag is not a reliable
 vddh detector below about 1.6 V.
+
+Loop bench out of compliance at a crossing
+------------------------------------------
+At ss, 0 C with bcs passives the loop bench gave no phase margin: at some codes the loop
+gain never crossed 0 dB. The bench held trim 32 and fed out from vddh - 1.5 V through the
+electrode's 1 kohm, so with that crossing's high full scale (about 1.4 mA at trim 32, where
+the calibration picks trim 10) out fell to 0.1 V and the guard and cascode left
+saturation. The bench now finds its trim as the SAR does, the largest whose full scale is
+at most 1 mA, and feeds out from vddh - 0.5 V, the electrode's capacitor at mid-phase, so
+out sits near vddh - 1.5 V. The margin there is then 68.4 degrees.

@@ -179,48 +179,104 @@ extracted and the other blocks as schematics, unless a row says otherwise.
 Recorded runs
 -------------
 
-Trim coverage at the crossings, from ``make crossings`` on the schematic (coverage bench,
-code 63 at every trim, no mismatch). The calibrated trim is the largest whose full-scale
-current is at most 1.000 mA, and the spare taps are its distance to the nearer end.
+Crossings, from ``make crossings`` (``review/crossings.toml``, unit array extracted, the
+other blocks as schematics). Each block's shortest bench ran once at each of the seven
+crossings of the specification's ranges, and the SAR's trim search ran with 30 mismatch
+samples at each. The samples at the six crossings after the first, and the loop bench after
+its change (see the design notes), were run by ``signoff sim review/crossings.toml trim``
+and ``... loop`` with the same configuration. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - process, temperature, vdd, vddh, passives
-     - trim
-     - spare taps
+     - spare taps, worst of 30 (at least 4)
+     - calibrated error, worst of 30 (2.5%)
+     - phase margin, deg (at least 55)
+     - V(X) out reopened (1.32 V)
+     - lv terminals, vdd absent (1.32 V)
+     - compliance (1%)
+     - Rout, Mohm (at least 5)
+     - comparator decision (50 ns)
    * - ss_cold_bcs
      - ss, 0 C, 1.08 V, 3.0 V, bcs
-     - 5
-     - 5
+     - 9
+     - -1.07%
+     - 68.4
+     - 0.61 V
+     - 0.89 V
+     - 0.0046%
+     - 28.1
+     - 36.8 ns
    * - ff_hot_wcs
      - ff, 85 C, 1.32 V, 3.6 V, wcs
-     - 56
-     - 7
+     - 10
+     - -1.16%
+     - 72.3
+     - 0.54 V
+     - 0.61 V
+     - 0.0060%
+     - 28.4
+     - 26.4 ns
    * - ss_hot
      - ss, 85 C, 1.08 V, 3.0 V, wcs
-     - 43
-     - 20
+     - 22
+     - -0.92%
+     - 72.0
+     - 0.56 V
+     - 0.74 V
+     - 0.0053%
+     - 25.6
+     - 44.6 ns
    * - ff_cold
      - ff, 0 C, 1.32 V, 3.6 V, bcs
      - 27
-     - 27
+     - -1.23%
+     - 68.9
+     - 0.60 V
+     - 0.77 V
+     - 0.0074%
+     - 30.8
+     - 21.1 ns
    * - ff_hot_low
      - ff, 85 C, 1.08 V, 3.0 V, bcs
-     - 40
-     - 23
+     - 30
+     - -1.08%
+     - 68.1
+     - 0.62 V
+     - 0.62 V
+     - 0.0049%
+     - 28.6
+     - 39.2 ns
    * - tt_wcs
      - tt, 27 C, 1.2 V, 3.3 V, wcs
-     - 41
-     - 22
+     - 18
+     - -1.19%
+     - 72.3
+     - 0.53 V
+     - 0.78 V
+     - 0.0060%
+     - 29.6
+     - 28.4 ns
    * - tt_bcs
      - tt, 27 C, 1.2 V, 3.3 V, bcs
-     - 22
-     - 22
+     - 21
+     - -1.20%
+     - 68.7
+     - 0.61 V
+     - 0.79 V
+     - 0.0061%
+     - 28.9
+     - 28.3 ns
 
-These were run before the limiter replica was made smaller, which moves full scale by
-well under one tap.
+Bias start-up settles by the end of both ramps (0 us) at every crossing. The comparator's
+offset with 30 samples at ff_cold, the crossing with the largest systematic part, is
+-7.95 mV at worst (limit 9 mV), its decision at 1.0 V and 1.6 V common mode takes 15.6 to
+44.6 ns, and the level shifter stays below 0.18 V with vdd absent and switches in 1.3 to
+3.9 ns. Before the bias core was moved near its zero-temperature-coefficient point the
+calibrated trims at these crossings spanned 5 to 56 before mismatch. They now span 9 to
+53 with mismatch.
 
 Rail orders, from ``make review-ramps`` (sink bench, unit array extracted). Reset is
 released with vdd at 15 us, or at 35 us when vdd comes second, and calibration time is
