@@ -265,3 +265,16 @@ the calibration picks trim 10) out fell to 0.1 V and the guard and cascode left
 saturation. The bench now finds its trim as the SAR does, the largest whose full scale is
 at most 1 mA, and feeds out from vddh - 0.5 V, the electrode's capacitor at mid-phase, so
 out sits near vddh - 1.5 V. The margin there is then 68.4 degrees.
+
+Dip run stopped in the last decision
+------------------------------------
+In the CI run the dip bench stopped with "timestep too small" at 92.5 us at tt, during the
+comparator's regeneration in the last decision of the calibration, although the sink bench
+runs the same sequence with the same options. The stop repeats exactly with trtol = 3, and
+goes away with chgtol = 1e-16 or with a 10 ns step limit. The dip bench uses chgtol =
+1e-16, which costs no time.
+
+Reversal bench lost its code sources
+------------------------------------
+The reversal bench still altered the six code sources that the shared decoder replaced, so
+it gave no figure in the CI run. It now steps the decoder's number from 0 to 63.

@@ -128,17 +128,23 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        carries nA) or whose bias_ok is low at the end, and measures settling against that
        mean.
      - The planted fault ``tests/faults/startup_gate.patch`` (the start-up device's gate on
-       na) must fail ``spec:bias_startup``; run by hand it gave 0 uA at five of the six
-       start-up runs and 114 uA at ff_hot with the 1 ms ramp. ``tests/test_bias.py``.
+       na) runs in every CI run. The bench refuses all six start-up runs (0 uA at five,
+       114 uA at ff_hot with the 1 ms ramp), so ``bias_startup`` gives no figure, but the
+       sign-off tool counts a run with no figure as a crash rather than a caught fault, and
+       the item stays in ``signoff/pending`` with that reason. ``tests/test_bias.py`` tests
+       the refusal of a dead core and of a core at twice its current.
    * - E1
      - critical
      - vddh up, vdd ramped over 1 ms and rst_n released at vdd = 0.85 V: bias_ok reads high
        but level_up does not switch, so the first search sees no current and the second
        wakes half-way, holding a trim 42% high.
-     - A vdd detector on vddh (``vdd_ok``, trips near 0.9 V) and the read-back of run
-       through level_up and a level_down (``run_ok``) join the start conditions. run itself
-       rises only once bias_ok and vdd_ok are seen, and the cascode gate is held low in
-       the analog unless bias_gen's ok is high too (see the design notes).
+     - A vdd detector on vddh (``vdd_ok``, trips at 0.84 to 1.02 V over the corners and
+       crossings) and the read-back of run through level_up and a level_down (``run_ok``)
+       join the start conditions. run itself rises only once bias_ok and vdd_ok are seen,
+       and the cascode gate is held low in the analog unless bias_gen's ok is high too.
+       Because full scale moves about 2% per 100 mV of vdd, a vdd seen coming up after
+       vddh (vdd_ok low with bias_ok high) gets 1024 clocks of vdd-good before the search
+       (see the design notes).
      - Controller testbench cases E1. The sink with vddh up, vdd over 1 ms and rst_n
        released at 0.85 V (``make review-ramps``, power 4) at the three corners, recorded
        below.
@@ -372,7 +378,42 @@ the same corner, so the calibration neither starts early nor takes a half-powere
 decision. With the 1 ms vddh ramp, calibration waits for head_ok (vddh above about 2.65 V)
 and ends 80 to 85 us later.
 
-VDD_LAST_TABLE
+vdd last (E1), from ``make review-ramps`` (``build/review/ramps_vdd_last``): vddh up over
+10 us, vdd ramped over 1 ms from 20 us, and rst_n released when vdd reaches 0.85 V
+(728 us at tt, 807 us at ss_cold, 664 us at ff_hot). The controller sees vdd_ok low with
+bias_ok high, waits for 1024 clocks of vdd-good, and calibrates once vdd has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cal_done after reset
+     - trim
+     - full-scale error
+     - phase errors
+     - highest V(X)
+   * - tt
+     - 1135 us
+     - 33
+     - -0.91%
+     - -1.03%, -1.02%
+     - 0.82 V
+   * - ss_cold
+     - 1186 us
+     - 36
+     - -0.52%
+     - -0.66%, -0.65%
+     - 0.73 V
+   * - ff_hot
+     - 1082 us
+     - 30
+     - -0.78%
+     - -0.81%, -0.78%
+     - 0.76 V
+
+The trims and errors equal those of the normal sequence. Before the 1 ms wait the same run
+at tt calibrated at about 0.95 V and chose trim 29 (-5.58%), and with the first vdd
+detector, which tripped below the 0.85 V release at ff_hot, ff_hot chose trim 40 (+11.9%).
 
 Comparator and level shifter, from ``make blocks`` (``review/blocks.toml``, schematic):
 the comparator's offset with 30 mismatch samples at each corner, its decision time at

@@ -36,7 +36,9 @@ vt_end sched_end 0 {t_end}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 abstol=1e-10
+* chgtol below its 1e-14 default: at the default the run stopped with 'timestep too small'
+* in the comparator's last decision of the calibration.
+option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
 let t_p1_on = @vt_p1_on[dc]
 let t_p1 = @vt_p1[dc]
 let t_sag = @vt_sag[dc]

@@ -10,13 +10,7 @@ cel ec vddh 100n
 set num_threads=1
 option method=gear reltol=1e-3
 save v(out) v(vddh) v(xip.xloop.xcas.mid) v(xip.xloop.x) v(xip.xloop.cg)
-let vlogic = @vd[dc]
-alter @vc0[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
-alter @vc1[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
-alter @vc2[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
-alter @vc3[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
-alter @vc4[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
-alter @vc5[pulse] = [ 0 $&vlogic 2u 1n 1n 1 2 ]
+alter @vcode[pulse] = [ 0 63 2u 1n 1n 1 2 ]
 tran 2n 12u 0 5n
 let guard_ds = v(out) - v(xip.xloop.xcas.mid)
 let guard_gd = v(out) - v(vddh)
