@@ -34,35 +34,51 @@ only has to cover the spread of I_0 = Vgs/R and the mismatch of the reference pa
 
 ## Results
 
-All figures are from simulations of the schematic (no block is drawn yet), from the
-`signoff run signoff/joitrim.toml` that `.ci/run` made on a clean clone. Each row names its
-bench in `tb/`. DNL and INL are the worst of 30 mismatch samples at each corner.
+The figures come from the `signoff run signoff/joitrim.toml` that `.ci/run` made on a
+clean clone of commit 5fcb2f3 (26 of 30 rows met, the other four listed as pending), with
+the unit array drawn and extracted (`build/gds/unit_array.gds`, its straps in
+`ip/unit_array_wiring.spice`) and every other block simulated as its schematic with
+estimated wire loads. The sign-off tool labels such rows "met on the schematic", because
+not every block is drawn. Each row names its bench in `tb/`. Rows with mismatch give the
+worst of 30 samples at each corner.
 
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| function_tt, function | charge error of each 100 us phase | ±2.5% | -0.85, -0.85% | -0.91, -0.91% | -0.40, -0.36% | sink |
-| fs_error | full-scale error after calibration | ±2.5% | -0.74% | -0.78% | -0.37% | sink |
-| calibration_time | reset release to cal_done | ≤ 100 us | 66.5 us | 66.5 us | 66.5 us | sink |
-| | calibrated trim | | 31 | 28 | 38 | sink |
-| dnl | largest DNL, 90 samples | ≤ 0.5 LSB | | 0.088 LSB (worst) | | linearity |
-| inl | largest INL, 90 samples | ≤ 0.75 LSB | | 0.088 LSB (worst) | | linearity |
-| compliance | I(0.6 V)/I(2.0 V) - 1 | ≤ 1% | 0.0060% | 0.0045% | 0.0063% | compliance |
-| output_resistance | at full scale, 1.0 V | ≥ 5 Mohm | 29.4 Mohm | 28.5 Mohm | 26.4 Mohm | rout |
-| phase_margin | least over codes 1 to 63 | ≥ 55 deg | 71.3 deg | 72.4 deg | 69.8 deg | loop |
-| settling | code 0 to 63, within 1% | ≤ 2 us | 0.21 to 0.24 us over the corners | | | step |
+| function_tt, function | charge error of each 100 us phase | ±2.5% | -1.03, -1.02% | -0.66, -0.65% | -0.81, -0.78% | sink |
+| fs_error | full-scale error after calibration | ±2.5% | -0.91% | -0.52% | -0.78% | sink |
+| calibration_time | reset release to cal_done | ≤ 100 us | 81.5 us | 81.5 us | 81.5 us | sink |
+| | calibrated trim | | 33 | 36 | 30 | sink |
+| dnl | largest DNL, 30 samples | ≤ 0.5 LSB | 0.085 LSB | 0.088 LSB | 0.085 LSB | linearity |
+| inl | largest INL, 30 samples | ≤ 0.75 LSB | 0.055 LSB | 0.053 LSB | 0.056 LSB | linearity |
+| compliance | I(0.6 V)/I(2.0 V) - 1 | ≤ 1% | 0.0061% | 0.0045% | 0.0061% | compliance |
+| output_resistance | at full scale, 1.0 V | ≥ 5 Mohm | 29.3 Mohm | 28.3 Mohm | 27.7 Mohm | rout |
+| phase_margin | least over codes 1 to 63 | ≥ 55 deg | 70.7 deg | 72.1 deg | 68.8 deg | loop |
+| settling | code 0 to 63, within 1% | ≤ 2 us | 0.27 us | 0.27 us | 0.24 us | step |
 | quiescent | vddh plus vdd, sunk current excluded | ≤ 300 uA | 164 uA | | | iq |
 | bias_startup | after a 1 us and a 1 ms vddh ramp | ≤ 20 us | 0 us | 0 us | 0 us | startup |
-| trim_coverage | spare taps at the calibrated trim | ≥ 4 | 25 to 31 over the corners | | | coverage |
-| out_open | highest V(X), out reopened at codes 1, 4, 63 | ≤ 1.32 V | | 0.61 V at most over both corners | | stress |
-| x_rating | highest V(X) over the sink bench | ≤ 1.32 V | 0.76 V | 0.65 V | 0.73 V | sink |
-| vdd_absent | highest lv terminal, vdd absent | ≤ 1.32 V | | 0.90 V (worst) | | absent |
-| reversal | guard and cascode Vds, Vdg | ≤ 3.6 V | | | 2.72 V | reversal |
+| logic_bench, logic_reset | testbench failures, unknown outputs | 0 | 0, 0 | | | logic |
+| trim_coverage | spare taps at the SAR's trim, 30 samples | ≥ 4 | 28 | 25 | 29 | trim |
+| calibrated_error | full-scale error at the SAR's trim, ideal comparator, 30 samples | ±2.5% | -1.13% | -1.08% | -1.15% | trim |
+| trim_sweep | spare taps, full scale at every trim | ≥ 4 | 30 | 27 | 30 | coverage |
+| out_open | highest V(X), out reopened at codes 1, 4, 63 | ≤ 1.32 V | | 0.53 V | 0.63 V | stress |
+| x_rating | highest V(X) over the sink bench | ≤ 1.32 V | 0.82 V | 0.73 V | 0.76 V | sink |
+| vdd_absent | highest lv terminal, vdd absent | ≤ 1.32 V | 0.79 V | 0.89 V | 0.65 V | absent |
+| reversal, reversal_x | guard and cascode Vds, Vdg; V(X) | ≤ 3.6 V, 1.32 V | | | 2.69 V, 0.74 V | reversal |
+| dip_trim | trim change across the vddh sag | 0 | 0 | | | dip |
+| dip_overcurrent | highest 1 us average above 1.000 mA | ≤ 2.5% | -0.85% | | | dip |
+| dip_ready | current once cal_done is back, against before the sag | ≤ 1% | 0.0047% | | | dip |
+| dip_phase2 | charge of phase 2 after the sag | ±2.5% | -1.03% | | | dip |
 
-The bias start-up figures come from `signoff sim signoff/joitrim.toml startup` after its
-tolerance change, and the CI run repeats them. Not built yet, and listed in
-`signoff/pending`: the Python model (model_agreement and the stretch row model_yield), the
-controller's OpenROAD flow rows, the array layout and extraction, the planted faults, and
-some of the crossing and rail-order runs.
+The drawn array alone is signed off by `signoff run signoff/unit_array.toml`: zero DRC
+errors, an LVS match, and its bit-weight row (largest bit error against 2^k end-point
+LSB, extracted, 30 samples) at 0.061, 0.067 and 0.058 LSB at tt, ss_cold and ff_hot, within
+0.17 LSB. Its planted fault (a bit-4 unit wired to the bit-3 strap) fails LVS.
+
+Still open and listed in `signoff/pending`: the Python model (model_agreement and the
+stretch row model_yield) with its circuit fault, the controller's OpenROAD flow rows and
+its logic fault, and the start-up fault, which the sign-off tool cannot count as caught
+(see the design review, D3). The crossings, the rail orders and the block benches are
+recorded in `doc/design_review.rst`.
 
 ## Blocks
 
@@ -99,7 +115,9 @@ run_ok, run read back through level_up and a level_down) have held together for 
 A range check follows: code 63 at trim 63 must give cmp 1 and at trim 0 cmp 0. The SAR
 then decides one trim bit every four clocks from the MSB, and the result is the largest
 trim whose full-scale current is at most 1.000 mA. Calibration takes 82 clocks from the
-release of rst_n.
+release of rst_n. Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
+up after vddh (vdd_ok low while bias_ok is high), the search waits until vdd-good has held
+for 1024 clocks, the slowest vdd ramp allowed (1 ms).
 
 A lost condition during the range check or the search aborts it, and a second abort, a
 failed range check, or start conditions that do not come within 4096 clocks raise cal_fail
