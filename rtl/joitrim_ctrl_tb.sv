@@ -198,6 +198,16 @@ module joitrim_ctrl_tb;
     shifter_ok = shifter;
   endtask
 
+  // A fresh calibration towards target with the given start conditions
+  task automatic start_with(input int value, input bit bias, input bit head, input bit vdd,
+                            input bit shifter);
+    target = value;
+    cmp_mode = CMP_TRIM;
+    set_conditions(bias, head, vdd, shifter);
+    hold_reset();
+    release_reset();
+  endtask
+
   task automatic clocks(input int count);
     repeat (count) @(posedge clk);
     #1;
@@ -565,11 +575,7 @@ module joitrim_ctrl_tb;
                                                taken, fail_at, TIMEOUT_CYCLES));
 
     open_case();
-    target = 30;
-    cmp_mode = CMP_TRIM;
-    set_conditions(1'b1, 1'b1, 1'b0, 1'b0);
-    hold_reset();
-    release_reset();
+    start_with(30, 1'b1, 1'b1, 1'b0, 1'b0);
     clocks(2000);
     shifter_ok = 1'b1;
     clocks(1000);
@@ -586,11 +592,7 @@ module joitrim_ctrl_tb;
 
     // vddh last: bias_ok and vdd_ok rise together after the release, so no 1 ms wait
     open_case();
-    target = 41;
-    cmp_mode = CMP_TRIM;
-    set_conditions(1'b0, 1'b0, 1'b0, 1'b1);
-    hold_reset();
-    release_reset();
+    start_with(41, 1'b0, 1'b0, 1'b0, 1'b1);
     clocks(500);
     off_edge();
     bias_ok = 1'b1;
@@ -604,11 +606,7 @@ module joitrim_ctrl_tb;
 
     // E3: headroom lost across the first SAR decision, then in both attempts
     open_case();
-    target = 15;
-    cmp_mode = CMP_TRIM;
-    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
-    hold_reset();
-    release_reset();
+    start_with(15, 1'b1, 1'b1, 1'b1, 1'b1);
     lose_headroom_in_first_decision(to_zero);
     if (to_zero > ABORT_CYCLES)
       fail($sformatf("E3: code_dac 0 only %0d clocks after the loss", to_zero));
@@ -687,11 +685,7 @@ module joitrim_ctrl_tb;
     // Losses in the settle wait restart it without using an attempt; a loss in the
     // range check uses one
     open_case();
-    target = 37;
-    cmp_mode = CMP_TRIM;
-    set_conditions(1'b1, 1'b1, 1'b1, 1'b1);
-    hold_reset();
-    release_reset();
+    start_with(37, 1'b1, 1'b1, 1'b1, 1'b1);
     clocks(20);
     off_edge();
     bias_ok = 1'b0;
