@@ -3,7 +3,8 @@
 
 vh vddh 0 pwl(0 0 10u {vddh})
 vd vdd 0 pwl(0 0 40u 0 50u {vdd})
-vcal calref 0 pwl(0 0 10u {vddh-2.000})
+vcal calref_s 0 pwl(0 0 10u {vddh-2.000})
+rref calref_s calref 100
 rsense vddh sense 2.00k
 rel sense out 1k
 

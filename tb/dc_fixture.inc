@@ -4,7 +4,8 @@
 
 vh vddh 0 {vddh}
 vd vdd 0 {vdd}
-vcal calref 0 {vddh-2.000}
+vcal calref_s 0 {vddh-2.000}
+rref calref_s calref 100
 
 * calibration resistor on its own source, so the sunk current stays out of vh
 vload vload 0 {vddh}

@@ -11,12 +11,14 @@ rout outs out 1k
 
 * Vref from the ladder, at the trim found below
 xbias t iamp ilim calref vdd ok head vok vddh 0 bias_gen
-vcal calref 0 {vddh-2.000}
+vcal calref_s 0 {vddh-2.000}
+rref calref_s calref 100
 xladder t vref t0 t1 t2 t3 t4 t5 vdd 0 trim_ladder
 vtrim trim_n 0 0
 xtrim trim_n t0 t1 t2 t3 t4 t5 decoder level={vdd}
 
-vrun run_h 0 {vddh}
+vrun run_s 0 {vddh}
+rrun run_s run_h 1k
 vcode code_n 0 63
 xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 

@@ -4,7 +4,8 @@
 .param ramp_us=1
 vh vddh 0 pwl(0 0 {ramp_us*1u} {vddh})
 vd vdd 0 {vdd}
-vcal calref 0 pwl(0 0 {ramp_us*1u} {vddh-2.000})
+vcal calref_s 0 pwl(0 0 {ramp_us*1u} {vddh-2.000})
+rref calref_s calref 100
 
 * loads: the ladder and replica on T, the amplifier's bias input on iamp
 xbias i0 iamp ilim calref vdd ok head vok vddh 0 bias_gen

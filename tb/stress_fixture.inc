@@ -6,7 +6,8 @@
 vh vddh 0 {vddh}
 vd vdd_s 0 {vdd}
 rd vdd_s vdd 0.1
-vcal calref 0 {vddh-2.000}
+vcal calref_s 0 {vddh-2.000}
+rref calref_s calref 100
 
 vrun run_s 0 {vdd}
 vclk clk_s 0 0
