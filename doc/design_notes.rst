@@ -278,3 +278,17 @@ Reversal bench lost its code sources
 ------------------------------------
 The reversal bench still altered the six code sources that the shared decoder replaced, so
 it gave no figure in the CI run. It now steps the decoder's number from 0 to 63.
+
+Start-up run stopped once calref had its source impedance
+---------------------------------------------------------
+Once the start-up bench fed calref through 100 ohm, the 1 ms ramp stopped with "timestep
+too small" at ss_cold in the CI run of a938fc7 (node nb, 714 us into the ramp), and at the
+ff, 0 C crossing (node calref). Both stops fall where the core takes over from its start-up
+device: below about 1.9 V of vddh the start-up device holds np low and the mirror gives
+about 80 uA, with the sink still held off; as na reaches the threshold of xms3 the start-up
+device lets go and the core snaps to its operating point. The calref node, a gate behind
+100 ohm with no wire load, was the stiffest node there. Tighter abstol, chgtol or the
+trapezoidal method each moved the stop to another corner. The bench now loads calref with
+its 50 fF wire, as joitrim_analog does, and integrates with first-order gear; all six runs
+at the corners and all fourteen at the seven crossings then complete (signoff sim of the
+start-up bench), with the bias within 2% at the end of every ramp.

@@ -6,6 +6,7 @@ vh vddh 0 pwl(0 0 {ramp_us*1u} {vddh})
 vd vdd 0 {vdd}
 vcal calref_s 0 pwl(0 0 {ramp_us*1u} {vddh-2.000})
 rref calref_s calref 100
+xcw calref 0 cparasitic c=50f $ the calref wire, as joitrim_analog loads it
 
 * loads: the ladder and replica on T, the amplifier's bias input on iamp
 xbias i0 iamp ilim calref vdd ok head vok vddh 0 bias_gen
@@ -25,7 +26,7 @@ cvok vok 0 10f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-10
+option method=gear maxord=1 reltol=1e-4 abstol=1e-10
 save i(vi0) v(ok) v(vddh)
 run
 let ibias = i(vi0)
