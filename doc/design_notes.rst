@@ -292,3 +292,23 @@ trapezoidal method each moved the stop to another corner. The bench now loads ca
 its 50 fF wire, as joitrim_analog does, and integrates with first-order gear; all six runs
 at the corners and all fourteen at the seven crossings then complete (signoff sim of the
 start-up bench), with the bias within 2% at the end of every ramp.
+
+Unit law of the model
+---------------------
+The model's first unit law was the square-law triode current with one mobility term,
+I = K (Vov - n Vds/2) Vds / (1 + theta Vov). Fitted to the kit's unit over Vds from 0 to
+0.6 V it missed by up to 2%, four times the agreement the model must reach. The unit's
+conductance I/Vds falls with Vds faster than linearly, and a quadratic in Vds,
+g0 (1 - Vds/V_a - (Vds/V_b)^2), fits it within 0.1% from 0 to 0.7 V at vdd. A straight
+line of g0 against Vgs over vdd +- 20 mV then put Vth at -0.29 V, so g0 is now
+K Vov / (1 + theta Vov) fitted over Vgs from vdd - 0.3 V to vdd + 20 mV, which gives
+Vth 0.39 V and theta 1.0 /V at tt. The Vds polynomial turns over at about 0.8 V, and the
+first search for V_T started at I_0 times the ladder's resistance, 3.4 V, where the
+polynomial is negative, and returned 3.4 V. The law now holds its current past the peak,
+and the search stays below it.
+
+Model bench noise run
+---------------------
+The first noise run stopped with "ac input not found", because ngspice's noise analysis
+needs an AC value on its input source even when only the output noise is read. The held
+output's source now has "ac 1".

@@ -65,7 +65,15 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - A model that runs its own trim search lands on the neighbouring tap whenever the true
        current sits near a tap boundary, a 1% disagreement.
      - The model is evaluated at the trim the transistor calibration chose.
-     - Not built yet: the Python model and its bench are listed in ``signoff/pending``.
+     - The model bench at every corner (row ``model_agreement``): 0.052% at tt, 0.062% at
+       ss_cold and 0.060% at ff_hot, with the model's own trim equal to the transistors'
+       at all three (``signoff sim`` of the model bench). ``tests/test_model.py`` puts the
+       target between the model's current and a 0.2% higher stand-in's at a tap boundary:
+       the two searches then pick neighbouring taps 0.98% apart, while the model at the
+       stand-in's trim is 0.21% off, and a calref shift of +-4 mV moves that by at most
+       0.2%. On transistors at tt, the trim search with calref 4 mV either side of
+       nominal kept trim 33, so the agreement there stays 0.052% (one-off runs of the
+       model bench's transistor deck, recorded here only).
    * - R6
      - major
      - With vdd up first and a slow vddh ramp, a released reset lets the SAR run before
