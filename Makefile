@@ -13,6 +13,7 @@ build/tables/gmid.csv: scripts/tables.py
 	$(PYTHON) scripts/tables.py --out build/tables
 
 include rtl/rtl.mk
+include flow/flow.mk
 include layout/layout.mk
 include review/review.mk
 
