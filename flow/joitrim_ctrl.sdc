@@ -9,9 +9,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port environment
-# The condition flags and cmp arrive through level_down buffers, and run and cmp_clk
-# leave through level_up, all of them comparable to a buf_2. The 1.2 V logic ports
-# (rst_n, code, cal_done, cal_fail, trim) face registers of the stimulator on clk.
+# The condition flags and cmp arrive through level_down buffers, which we model as a
+# buf_2. run and cmp_clk leave into level_up and code_dac into code_driver. We time
+# the 1.2 V logic ports (rst_n, code, cal_done, cal_fail, trim) as if they faced
+# registers on clk.
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 set_load 0.01 [all_outputs]
