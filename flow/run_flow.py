@@ -18,7 +18,7 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 ROUTE_KEY = "detailedroute__route__drc_errors"
 
-# worst_slack gives about 1e30 where nothing is constrained
+# worst_slack gives OpenSTA's infinity (about 1e39 ns) where nothing is constrained
 SLACK_LIMIT_NS = 1e6
 
 

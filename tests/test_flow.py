@@ -68,7 +68,8 @@ def test_missing_reports(tmp_path):
     "slow setup 799.5531\nslow hold 0.3120\nfast setup 799.6012\nfast hold\n",
     "slow setup 799.5531\nslow hold 0.3120\nfast setup 799.6012\nfast hold 0.1.1\n",
     "slow setup 799.5531\nslow hold nan\nfast setup 799.6012\nfast hold 0.1135\n",
-    "slow setup 1e+30\nslow hold 0.3120\nfast setup 799.6012\nfast hold 0.1135\n",
+    "slow setup 1000000043329398871556523614962693701632.0000\nslow hold 0.3120\n"
+    "fast setup 799.6012\nfast hold 0.1135\n",
     "slow setup 799.5531\nslow hold 0.3120\nslow hold 0.5000\nfast setup 1.0\nfast hold 0.1\n",
     "worst slack max 799.55\n",
 ])
