@@ -5,7 +5,7 @@ import re
 import statistics
 from pathlib import Path
 
-from joitrim.measure import MeasurementError
+from joitrim.measure import MeasurementError, parse_row
 
 
 def read_named(path):
@@ -21,15 +21,7 @@ def read_named(path):
     for number, fields in enumerate(lines[1:], 2):
         if fields == names:
             continue
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: expected {len(names)} columns, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not a finite number")
-        for name, value in zip(names, values):
+        for name, value in zip(names, parse_row(path, number, fields, len(names))):
             columns[name].append(value)
     return columns
 

@@ -8,25 +8,26 @@ class MeasurementError(ValueError):
     """Bench output that cannot give a figure."""
 
 
+def parse_row(path, number, fields, columns):
+    """One row of `columns` finite floats; anything else is an error."""
+    if len(fields) != columns:
+        raise MeasurementError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasurementError(f"{path}:{number}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}:{number}: not a finite number")
+    return values
+
+
 def read_columns(path, columns):
     """Rows of `columns` floats from a whitespace table; anything else is an error."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise MeasurementError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not a finite number")
-        rows.append(values)
+    rows = [parse_row(path, number, line.split(), columns)
+            for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
     if not rows:
         raise MeasurementError(f"{path}: no data")
     return rows

@@ -44,6 +44,10 @@ class Bench:
     def preamble(self, title, header=None):
         return f"* {title}\n.include {header or self.header}\n.include {self.netlist}\n"
 
+    def supplies(self):
+        return (f"vh vddh 0 {self.vddh}\nvd vdd 0 {self.vdd}\n"
+                f"vcal calref_s 0 {self.vddh - V_CAL}\nrref calref_s calref 100\n")
+
     def run(self, name, text, cwd=ROOT):
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
@@ -107,11 +111,7 @@ wrdata {self.data('leakage')} v(d) i(vd)
 
     def reference(self):
         taps = " ".join(f"v(xladder.tap{k})" for k in range(63))
-        text = self.preamble("reference path") + f""".include {ROOT}/ip/unit_array_wiring.spice
-vh vddh 0 {self.vddh}
-vd vdd 0 {self.vdd}
-vcal calref_s 0 {self.vddh - V_CAL}
-rref calref_s calref 100
+        text = self.preamble("reference path") + self.supplies() + f""".include {ROOT}/ip/unit_array_wiring.spice
 xbias i0 iamp ilim calref vdd ok head vok vddh 0 bias_gen
 rlim ilim 0 100k
 vi0 i0 t 0
@@ -149,11 +149,7 @@ wrdata {self.data('reference')} i(vi0) i(vil) v(t) v(xbias.np) {taps}
         points = (0.16, 0.20, 0.24)
         steps = "\n".join(f"alter vr dc = {v}\nop\nwrdata {self.data('loop')} v(vref) v(xs) i(vo) i(vlim)"
                           for v in points)
-        text = self.preamble("loop error") + f""".include {ROOT}/ip/joitrim_loop.spice
-vh vddh 0 {self.vddh}
-vd vdd 0 {self.vdd}
-vcal calref_s 0 {self.vddh - V_CAL}
-rref calref_s calref 100
+        text = self.preamble("loop error") + self.supplies() + f""".include {ROOT}/ip/joitrim_loop.spice
 xbias t iamp ilim_b calref vdd ok head vok vddh 0 bias_gen
 vlim ilim_b ilim 0
 xladder t vref_ladder 0 0 0 0 0 0 vdd 0 trim_ladder
