@@ -61,6 +61,12 @@ while code < 64
   alter vcode dc = $&code
   ac dec 20 1k 1g
   let gain = -v(sense_out) / v(sense_in)
+  if code = 1
+    wrdata loop_code1.txt gain
+  end
+  if code = 63
+    wrdata loop_code63.txt gain
+  end
   meas ac f_unity when vdb(gain)=0 fall=1
   let phase = cph(gain)
   meas ac phase_unity find phase when vdb(gain)=0 fall=1

@@ -62,6 +62,7 @@ let t_p2_end = @vt_p2_end[dc]
 let t_end = @vt_end[dc]
 
 save v(vdd) v(cal_done) v(cal_fail) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xip.xloop.x)
+save v(cmp) v(rst_n)
 tran 5n $&t_end 0 20n
 
 meas tran m_vdd find v(vdd) at=$&t_fs1
@@ -92,5 +93,6 @@ echo "trim = $&trim_code"
 let failed = m_fail gt half
 echo "cal_fail = $&failed"
 echo "x_max_v = $&m_x"
+wrdata sink.txt i(vout) v(cal_done) v(cmp) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
