@@ -15,6 +15,7 @@ build/tables/gmid.csv: scripts/tables.py
 include rtl/rtl.mk
 include layout/layout.mk
 include review/review.mk
+include review/datasheet.mk
 
 # generated netlists are committed; this checks they match their generators
 generated:
