@@ -1,0 +1,257 @@
+Joitrim datasheet
+=================
+
+Joitrim is a 6-bit current sink with a 1.000 mA full scale for the stimulus electrodes of an
+implantable neuromuscular stimulator, on IHP SG13G2. It calibrates itself at every power-up
+against an external 2.00 kohm precision resistor, and then sinks code/63 of full scale
+from out into the electrode as long as cal_done is high.
+
+The DAC is 63 sg13_lv unit transistors in deep triode, whose gates are driven from the
+1.2 V rail, so each conducting unit acts as a switched resistor. A folded-cascode amplifier
+on the 3.3 V rail holds their common drain X at Vref through an sg13_hv cascode, and an hv
+guard device above the cascode takes the electrode's voltage. Vref is a tap of a 64-tap
+rppd ladder fed by a Vgs/R bias current and shunted by a replica unit, so it tracks the
+units. At power-up a StrongARM comparator and the SAR in ``joitrim_ctrl`` choose the tap
+(the trim) at which full scale through the resistor just stays at or below 1.000 mA.
+
+.. code-block:: text
+
+    vddh ──2.00k (board)──┬── sense ──────────────┐
+    electrode (board) ────┤                       │  calref = vddh - 2.000 V
+                         out                 ┌────┴─────┐
+                    ┌─────┴──────┐  guard    │ cal_comp │ StrongARM, hv, pMOS inputs
+     reg_amp ──────►│  cascode   │           └────┬─────┘
+     (+) vref       │ limiter,   │  level_up ▲ run│▼ level_down (cmp, bias_ok, head_ok,
+     (-) X sense    │ run and ok │     cmp_clk    │              vdd_ok, run_ok)
+                    └─────┬──────┘         ┌──────┴────────┐
+                          X                │ joitrim_ctrl  │ SAR, SystemVerilog
+                  ┌───────┴──────────┐     │ clk rst_n     │──► cal_done, cal_fail
+    code_driver ─►│ unit_array 63    │     └──┬─────────┬──┘
+      (1.2 V)     │ + replica, dummy │    trim[5:0]  code_dac[5:0]
+                  └───────┬──────────┘
+                         vss
+    bias_gen (Vgs/R) ──► I_0 ──► node T = ladder top ‖ replica unit ──► taps ──► vref
+
+The IP is delivered as two views: the analog top ``joitrim_analog`` (SPICE, with the
+unit array drawn) and the controller ``joitrim_ctrl`` (SystemVerilog), which the user
+connects as in the testbench's sink fixture. The pins below are those that the system
+sees once the two are connected.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 48
+
+   * - pin
+     - direction
+     - range
+     - function
+   * - out
+     - analog
+     - 0.6 V to vddh + 1.0 V
+     - sink output to the electrode switch matrix
+   * - sense
+     - analog in
+     - 0.8 to 1.8 V
+     - comparator (+), Kelvin tap at the calibration resistor
+   * - calref
+     - analog in
+     - vddh - 2.000 V
+     - comparator (-), calibration reference
+   * - vddh
+     - supply
+     - 3.0 to 3.6 V
+     - analog rail
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - core rail, gate drive of the units
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - clk
+     - in, vdd
+     - 1 MHz
+     - calibration clock
+   * - rst_n
+     - in, vdd
+     -
+     - low: sink off; the rising edge starts a calibration
+   * - code[5:0]
+     - in, vdd
+     - 0 to 63
+     - stimulus code, used while cal_done is high
+   * - cal_done
+     - out, vdd
+     -
+     - calibrated and ready; low while the sink is parked
+   * - cal_fail
+     - out, vdd
+     -
+     - calibration failed; the sink stays parked until rst_n
+   * - trim[5:0]
+     - out, vdd
+     - 0 to 63
+     - trim found by the calibration, for test
+
+Between the two views run the comparator clock and result (cmp_clk, cmp), run and its
+read-back run_ok, the supply flags bias_ok, head_ok and vdd_ok, and the buses trim[5:0]
+and code_dac[5:0]. The analog top shifts run and cmp_clk up to vddh and the flags down to
+vdd itself, so every one of these signals is on vdd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - condition
+     - range
+     - note
+   * - vddh
+     - 3.0 to 3.6 V
+     - calibration needs vddh above about 2.65 V (head_ok)
+   * - vdd
+     - 1.08 to 1.32 V
+     - full scale moves about 2% per 100 mV of vdd after calibration
+   * - temperature
+     - 0 to 85 C
+     -
+   * - out
+     - 0.6 V to vddh + 1.0 V
+     - above vddh only when the matrix reverses a charged electrode
+   * - electrode
+     - 1 kohm and 100 nF to vddh
+     - phases of up to 100 us at full scale
+   * - calibration resistor
+     - 2.00 kohm, precision
+     - from vddh to out, with sense as its Kelvin tap
+   * - calref
+     - vddh - 2.000 V
+     - driven through 100 ohm in every bench; not needed after cal_done
+   * - clk
+     - 1 MHz
+     - every timing below is given in clocks
+   * - vddh ramp
+     - 1 us to 1 ms verified
+     - must end within the 8192-clock start wait
+   * - vdd ramp
+     - up to 1 ms
+     - either rail may come up first
+
+Note that the calibration holds for the vdd at which it ran. Over the whole vdd range the
+full scale moves by up to about 2.6%, and no row of the specification covers that drift
+(design notes, "Calibration on a rising vdd read 5.6% low"). A system that moves vdd after
+calibration should calibrate again.
+
+Power-up in either rail order has been run on the whole circuit at the three corners
+(design review, "Recorded runs"): vdd first with vddh ramped over 1 us or 1 ms, vddh first
+with vdd at 20 us, and vddh first with vdd ramped over 1 ms and rst_n released at
+vdd = 0.85 V. Every order ended at the same trim and full-scale error as the normal
+sequence. A power-on reset that follows vdd is expected, as in the sink bench.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_tables.rst
+
+Typical performance
+-------------------
+
+.. include:: datasheet_plots.rst
+
+Calibration sequence
+--------------------
+
+A calibration starts at every rising edge of rst_n. The controller raises run with
+code_dac at 0 once it sees bias_ok and vdd_ok, and waits until bias_ok, head_ok, vdd_ok
+and run_ok have held together for the settle count. A range check then sets code_dac to 63
+and tries trim 63, which must sink more than 1 mA (cmp high), and trim 0, which must sink
+less (cmp low). The SAR then decides one trim bit every four clocks from the MSB: the trim
+is held for three clocks and the comparator is clocked in the fourth, and a bit is dropped
+when cmp is high. The result is the largest trim whose full-scale current is at most
+1.000 mA. After three more clocks in good condition the trim is held, cal_done rises, and
+code_dac follows code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 12 12 36
+
+   * - step
+     - clocks
+     - code_dac
+     - trim
+     - decided by
+   * - reset release
+     - 2
+     - 0
+     - 0
+     - reset synchroniser
+   * - settle
+     - 40, or 1024 when vdd came up after vddh
+     - 0
+     - 0
+     - bias_ok, head_ok, vdd_ok and run_ok held, seen through a two-stage synchroniser
+   * - range check
+     - 4 + 4
+     - 63
+     - 63, then 0
+     - cmp high at trim 63 and low at trim 0, else cal_fail
+   * - search
+     - 6 x 4
+     - 63
+     - MSB first
+     - cmp high drops the bit under test
+   * - confirm
+     - 3
+     - 0
+     - result
+     - conditions still good
+   * - done
+     -
+     - code
+     - result
+     - cal_done high
+
+With both rails up, a calibration takes 82 clocks from the release of rst_n in the
+controller's testbench (design review, E5), and the ``calibration_time`` row gives the
+whole-circuit figure. When vdd_ok is seen low while bias_ok is high, vdd is taken to be
+still rising after vddh, and the settle waits for 1024 clocks of vdd-good, the slowest vdd
+ramp allowed.
+
+A lost start condition during the range check or the search aborts it with code_dac at 0
+within three clocks and returns to the settle, once. A second abort, a failed range check,
+or start conditions that do not come within 8192 clocks raise cal_fail, and the sink stays
+parked (run low, code_dac 0) until the next rst_n. The comparator stuck at either level
+therefore ends in cal_fail, never in cal_done.
+
+Once calibrated, the trim is held until rst_n. A loss of bias_ok or vdd_ok, for example a
+sag of vddh, parks the sink and drops cal_done. The sink resumes at the held trim after
+both flags have been back for 20 clocks and run_ok is seen. head_ok is ignored after a
+successful calibration, so calref and the calibration resistor may be switched away.
+
+Output current noise
+--------------------
+
+.. include:: datasheet_noise.rst
+
+Layout and area
+---------------
+
+The unit array is the one block drawn so far. It measures 61.0 by 87.7 um (5350 um2, the
+area that LVS reports in ``signoff run signoff/unit_array.toml``). The 63 units and the
+replica sit on an 8 by 8 common-centroid grid inside a ring of dummies, with per-bit row
+buses on Metal2 and per-net trunks on Metal3 that end in pins side by side at the bottom
+edge. Every bench of ``signoff/joitrim.toml`` simulates the array's extracted netlist. The
+other blocks are not drawn yet, so the area of the whole IP is not known, and their
+figures come from schematics with estimated wire loads.
+
+.. figure:: unit_array_layout.png
+   :width: 60%
+
+   Unit array layout, drawn by ``layout/unit_array.py`` into ``build/gds/unit_array.gds``
+   and pictured by ``make layout-png``.
