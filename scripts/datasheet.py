@@ -12,7 +12,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "scripts/datasheet.py"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -262,6 +261,15 @@ def read_report(path):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def open_run(config, values_path, label, extracted, corners):
+    """A run from its values.csv; with no report.json beside it, the caller must name the run."""
+    report = read_report(Path(values_path).parent.parent / "report.json")
+    if report is None and not label:
+        raise DatasheetError(f"{values_path}: no report.json beside it, so it is not from a whole "
+                             f"signoff run of {config}; name the run that made it")
+    return Run(config, label or f"signoff run {config}", read_values(values_path), report, extracted, corners)
 
 
 def figures_of(runs, rows, pending):
@@ -567,12 +575,10 @@ def build(args):
             + rows_of(array_config, args.array_config, False))
     pending = read_pending(args.pending)
     runs = [
-        Run(args.config, args.run or f"signoff run {args.config}", read_values(args.values),
-            read_report(Path(args.values).parent.parent / "report.json"), extracted_cells(config),
-            corner_names(limits) or corner_names(config)),
-        Run(args.array_config, args.array_run or f"signoff run {args.array_config}",
-            read_values(args.array_values), read_report(Path(args.array_values).parent.parent / "report.json"),
-            extracted_cells(array_config), corner_names(array_config)),
+        open_run(args.config, args.values, args.run, extracted_cells(config),
+                 corner_names(limits) or corner_names(config)),
+        open_run(args.array_config, args.array_values, args.array_run, extracted_cells(array_config),
+                 corner_names(array_config)),
     ]
     figures = figures_of(runs, rows, pending)
 
@@ -595,8 +601,8 @@ def main(argv=None):
     parser.add_argument("--commit", required=True, help="commit of the run, as it is to be named")
     parser.add_argument("--values", default="build/signoff/joitrim/spec/values.csv")
     parser.add_argument("--array-values", default="build/signoff/unit_array/spec/values.csv")
-    parser.add_argument("--run", help="words for the run, default 'signoff run CONFIG'")
-    parser.add_argument("--array-run", help="words for the array's run, default 'signoff run ARRAY_CONFIG'")
+    parser.add_argument("--run", help="the run that made --values, needed when it is not a whole signoff run")
+    parser.add_argument("--array-run", help="the run that made --array-values, likewise")
     parser.add_argument("--limits", default="signoff/joitrim.limits.toml")
     parser.add_argument("--config", default="signoff/joitrim.toml")
     parser.add_argument("--array-config", default="signoff/unit_array.toml")
