@@ -32,10 +32,10 @@ units. At power-up a StrongARM comparator and the SAR in ``joitrim_ctrl`` choose
                          vss
     bias_gen (Vgs/R) ──► I_0 ──► node T = ladder top ‖ replica unit ──► taps ──► vref
 
-The IP is delivered as two views: the analog top ``joitrim_analog`` (SPICE, with the
-unit array drawn) and the controller ``joitrim_ctrl`` (SystemVerilog), which the user
-connects as in the testbench's sink fixture. The pins below are those that the system
-sees once the two are connected.
+The IP comes as two views, the analog top ``joitrim_analog`` (SPICE, with the unit array
+drawn) and the controller ``joitrim_ctrl`` (SystemVerilog), which are connected as in the
+sink bench's fixture. The pins below are those that the system sees once the two are
+connected.
 
 Pins
 ----
@@ -114,7 +114,7 @@ Operating conditions
      - note
    * - vddh
      - 3.0 to 3.6 V
-     - calibration needs vddh above about 2.65 V (head_ok)
+     - calibration needs vddh above about 2.65 V (head_ok, design review S1)
    * - vdd
      - 1.08 to 1.32 V
      - full scale moves about 2% per 100 mV of vdd after calibration
@@ -242,8 +242,9 @@ Output current noise
 Layout and area
 ---------------
 
-The unit array is the one block drawn so far. It measures 61.0 by 87.7 um (5350 um2, the
-area that LVS reports in ``signoff run signoff/unit_array.toml``). The 63 units and the
+The unit array is the one block drawn so far. It measures 61.0 by 87.7 um as drawn by
+``layout/unit_array.py``, and LVS in ``signoff run signoff/unit_array.toml`` reports
+5350 um2. The 63 units and the
 replica sit on an 8 by 8 common-centroid grid inside a ring of dummies, with per-bit row
 buses on Metal2 and per-net trunks on Metal3 that end in pins side by side at the bottom
 edge. Every bench of ``signoff/joitrim.toml`` simulates the array's extracted netlist. The
