@@ -16,6 +16,7 @@ include rtl/rtl.mk
 include flow/flow.mk
 include layout/layout.mk
 include review/review.mk
+include review/datasheet.mk
 
 # generated netlists are committed; this checks they match their generators
 generated:
