@@ -41,7 +41,7 @@ def generate(tmp_path, values, array="array.csv", named=True):
         "--limits", "signoff/joitrim.limits.toml",
         "--config", "signoff/joitrim.toml",
         "--array-config", "signoff/unit_array.toml",
-        "--pending", "signoff/pending",
+        "--pending", str(CASES / "pending"),
         "--tables", str(tables),
         "--noise", str(tmp_path / "noise.rst"),
         "--readme", str(readme),

@@ -101,6 +101,37 @@ report.json of `signoff run signoff/unit_array.toml`.
 | faults | `signoff sim signoff/joitrim.toml at tt (development)`, `signoff run signoff/unit_array.toml` | unit_moved (signoff/unit_array.toml) pass; fault_circuit_model pending: planted circuit fault that moves a model figure: not built yet, the model is not built; fault_logic pending: planted logic fault: not built yet; joitrim:faults:startup_gate pending: tool: the patched start-up never starts (0 uA at five runs, 114 uA at ff_hot with the 1 ms ramp), so the start-up bench refuses every run and gives no figure, as the locked bias_startup row requires, and signoff counts a run with no figure as a crash, not a catch; tests/test_bias.py (a dead core and a core at twice its current are refused) stands in |
 <!-- end of status -->
 
+## Model
+
+`joitrim/model.py` computes full scale the way the circuit makes it. I_0 splits between the
+replica unit and the ladder, which sets V_T. Vref is the trimmed tap's fraction of V_T,
+and X is Vref less the loop's offset and finite-gain error. Each bit's units then conduct
+at X through their drawn drain and source straps, with the units' triode law
+I = K Vov/(1 + theta Vov) Vds (1 - Vds/V_a - (Vds/V_b)^2), and off units leak. The SAR's
+choice of trim follows from the target that the comparator's offset leaves on the 2.00 kohm
+resistor. For mismatch it draws the units, the replica, the ladder segments, the I_0
+mirror and the comparator, and calibrates each draw with its own SAR.
+
+The `model` bench (`tb/model.py`) takes every parameter from block simulations at the corner
+it runs at, through the same netlist as the other benches: the unit's I-V at two
+temperatures and its leakage, the bias, ladder and replica on node T, the loop at three
+values of Vref, the comparator's offset at the calibration common mode, and 100 of each
+device under the kit's mismatch models for the spreads. It then runs the SAR's search on
+the transistors of the whole analog top, and `agreement_pct` is the difference between the
+model's full-scale error at that trim and the transistors'. At tt, ss_cold and ff_hot the
+two trims are equal and agree within 0.06%. `yield_pct` calibrates 1000 mismatch draws, and
+the bench also prints the output current noise at full scale from `.noise` on the whole
+analog top (100 Hz to 1 MHz). That noise is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+## Controller flow
+
+`flow/` holds the kit's stock OpenROAD flow settings for `joitrim_ctrl`: the 1 MHz clock
+with a 5% derate, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views as
+its two corners, and the kit's clock-tree and track settings. `flow/run_flow.py` runs the
+flow and prints the routing violations and the worst setup and hold slack over both
+corners. It takes about 5 minutes.
+
 ## Blocks
 
 | block | file | contents |
@@ -167,7 +198,8 @@ success, so calref may be withdrawn.
 The project needs the `chip` machine's tools: ngspice 45 with XSPICE d_cosim, Icarus
 Verilog, KLayout's Python module (in `$PYTHON_EXE`) for the kit's device cell, Python 3
 with gdstk, pytest and matplotlib (for the datasheet's plots), the IHP SG13G2 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off:
+`$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with openroad, Yosys and KLayout
+(PyYAML in `$PYTHON_EXE`), and the sign-off command `signoff`. `signoff` is the project's sign-off:
 only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -179,6 +211,7 @@ make review-ramps  # the sink with other rail orders and ramps at the three corn
 make blocks        # comparator and level shifter benches at the three corners
 make crossings     # each block's shortest bench at the crossings of the ranges
 make layout-png    # the picture of the array layout in doc/
+make flow          # the controller through OpenROAD: route violations, setup and hold slack
 make datasheet     # the datasheet's plots in doc/plots, from benches at tt (about 14 minutes)
 make datasheet-tables COMMIT=abc1234  # the datasheet's tables and the README's results and status
 ```
