@@ -137,7 +137,7 @@ Operating conditions
      - 1 MHz
      - every timing below is given in clocks
    * - vddh ramp
-     - 1 us to 1 ms verified
+     - 1 us and 1 ms run
      - must end within the 8192-clock start wait
    * - vdd ramp
      - up to 1 ms

@@ -172,7 +172,7 @@ class Model:
         return (low + high) / 2
 
     def x_of(self, vref):
-        """Sense point held by the loop: Vref less its offset and finite-gain error."""
+        """Sense point held by the loop: Vref plus the offset and finite-gain error that the loop block showed."""
         return vref + self.loop_offset + self.loop_slope * (vref - self.loop_vref)
 
     # DAC
