@@ -27,14 +27,14 @@ def in_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def generate(tmp_path, values, array="array.csv", named=True):
+def generate(tmp_path, values, array="array.csv", named=True, extra=()):
     values = values if Path(values).is_absolute() else CASES / values
     array = array if Path(array).is_absolute() else CASES / array
     readme = tmp_path / "README.md"
     readme.write_text(README)
     tables = tmp_path / "tables.rst"
     names = ["--run", "test values", "--array-run", "test array values"] if named else []
-    status = datasheet.main(names + [
+    status = datasheet.main(names + list(extra) + [
         "--commit", "abc1234",
         "--values", str(values),
         "--array-values", str(array),
@@ -196,3 +196,11 @@ def test_whole_run_with_reports(tmp_path):
     assert "startup_gate (signoff/joitrim.toml) fail (open: tool: no figure is counted as a crash)" in faults
     assert "unit_moved (signoff/unit_array.toml) pass" in faults
     assert "signoff run signoff/unit_array.toml" in tables.read_text()
+
+
+def test_each_run_names_its_commit(tmp_path):
+    status, tables, _ = generate(tmp_path, "known.csv", extra=["--array-commit", "def5678"])
+    assert status == 0
+    text = " ".join(tables.read_text().split())
+    assert "``test values`` at commit abc1234" in text
+    assert "``test array values`` at commit def5678" in text
