@@ -2,7 +2,9 @@
 """Datasheet plots from the run folders that make datasheet leaves."""
 
 import argparse
+import cmath
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -16,7 +18,8 @@ from joitrim.measure import MeasurementError, read_columns  # noqa: E402
 
 WIDTH, HEIGHT, DPI = 6.4, 3.6, 100
 CORNER = "tt"
-FULL_SCALE = 1e-3
+
+# half of vdd at tt
 LOGIC = 0.6
 
 BENCH_ROWS = {
@@ -136,9 +139,6 @@ def calibration(folder, out, end_us):
 
 
 def loop_gain(folder, out):
-    import cmath
-    import math
-
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(WIDTH, 4.6), sharex=True)
     for code, color in ((1, "C0"), (63, "C1")):
         rows = read_columns(folder / f"loop_code{code}.txt", 3)
