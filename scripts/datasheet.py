@@ -269,12 +269,12 @@ def read_report(path):
 
 def open_run(config, values_path, label, commit, extracted, corners):
     """A run from its values.csv; with no report.json beside it, the caller must name the run."""
+    values = read_values(values_path)
     report = read_report(Path(values_path).parent.parent / "report.json")
     if report is None and not label:
         raise DatasheetError(f"{values_path}: no report.json beside it, so it is not from a whole "
                              f"signoff run of {config}; name the run that made it")
-    return Run(config, label or f"signoff run {config}", read_values(values_path), report, extracted, corners,
-               commit)
+    return Run(config, label or f"signoff run {config}", values, report, extracted, corners, commit)
 
 
 def figures_of(runs, rows, pending):
