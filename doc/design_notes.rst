@@ -312,3 +312,23 @@ Model bench noise run
 The first noise run stopped with "ac input not found", because ngspice's noise analysis
 needs an AC value on its input source even when only the output noise is read. The held
 output's source now has "ac 1".
+
+Flow reports without per-corner figures
+---------------------------------------
+The stock flow's final report gives one setup slack over both corners, hold only as a path
+listing, and an empty routing DRC report both when routing is clean and when it never ran.
+None of them can feed the slack and violation rows. A step after the final report now
+writes `worst_slack` of each corner and check to a report of its own, and the violation
+count is read from the router's metrics file, so a missing report fails the flow bench.
+
+Unconstrained slack read as a pass
+----------------------------------
+With nothing constrained, OpenROAD's `worst_slack` returns OpenSTA's infinity, printed as
+about 1e39 ns, which a plain reader takes for a large positive slack. The flow's reader
+refuses any slack beyond 1e6 ns, and its tests include the value as OpenSTA prints it.
+
+Flow run time
+-------------
+The controller is about 470 instances, yet detailed routing took most of the flow's 6
+minutes at 30% utilisation. At 50% it took 128 s in place of 216 s and the whole flow about
+5 minutes, with the same slack and no violations.

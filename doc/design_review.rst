@@ -178,9 +178,10 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        and with calref withdrawn the wait never ended.
      - The settle runs with code_dac 0, a range check (trim 63 must give cmp 1, trim 0 cmp
        0) comes first and raises cal_fail at once, and the wait for the start conditions
-       times out after 4096 clocks into cal_fail.
+       times out into cal_fail, first after 4096 clocks and now after 8192, which leaves
+       room for the 1024-clock wait of a late vdd.
      - Controller testbench cases E4: 4 clocks at code 63, then cal_fail; with head_ok low,
-       cal_fail after 4098 clocks and no clock at code 63.
+       cal_fail 8194 clocks after the pulse and no clock at code 63.
    * - E5
      - major
      - A repeated search restarted the settle and finished past 100 us, and the testbench
