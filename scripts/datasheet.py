@@ -567,13 +567,15 @@ def noise_figure(runs, rows, spec_folder):
 
 def noise_text(found, run):
     if found is None:
-        return ("The output current noise at full scale is not measured yet: the model bench that "
-                "estimates it is not built.")
+        return ("The output current noise at full scale is not measured in this run: the model "
+                "bench, which estimates it, gave no figure.")
     value, origin = found
-    return (f"The output current noise at full scale, integrated from ``.noise`` of the model bench, is "
-            f"{number(value)} nA (from {origin}, {run.named('``')}). It is an estimate, "
-            "because ngspice has no periodic noise analysis and the switched comparator and "
-            "controller are left out.")
+    return (f"The output current noise at full scale is {number(value)} nA rms from 100 Hz to "
+            f"1 MHz (from {origin}, {run.named('``')}). The model bench takes it from ``.noise`` "
+            "on the whole analog top at the calibrated trim, with out held at vddh - 1.5 V and "
+            "the comparator idle. It is an estimate, because ngspice has no periodic noise "
+            "analysis and its devices are silent in transient, so the clocked comparator and "
+            "the controller are left out.")
 
 
 def build(args):

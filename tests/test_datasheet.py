@@ -144,7 +144,7 @@ def test_model_and_flow_absent(tmp_path):
     assert status == 0
     assert "not measured: the Python error-and-noise model" in status_line(readme, "model")[2]
     assert "logic_routed not measured: the OpenROAD flow script" in status_line(readme, "flow")[2]
-    assert "not measured yet" in (tmp_path / "noise.rst").read_text()
+    assert "not measured in this run" in (tmp_path / "noise.rst").read_text()
 
 
 def test_model_and_flow_present(tmp_path):
