@@ -243,8 +243,13 @@ op
 .end
 """
         self.run("mismatch", text)
-        values = {name: [column[0] for column in extract.read_named(self.data("mismatch_" + name)).values()][1:]
-                  for name in vectors}
+        values = {}
+        for name, items in vectors.items():
+            columns = extract.read_named(self.data("mismatch_" + name))
+            missing = [item for item in items if item not in columns]
+            if missing:
+                raise BenchError(f"mismatch_{name}: no column {missing[0]}")
+            values[name] = [columns[item][0] for item in items]
         return {
             "unit": extract.relative_sigma(values["unit"]),
             # a mirror ratio differs by two devices' errors
