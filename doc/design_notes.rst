@@ -296,13 +296,14 @@ start-up bench), with the bias within 2% at the end of every ramp.
 Unit law of the model
 ---------------------
 The model's first unit law was the square-law triode current with one mobility term,
-I = K (Vov - n Vds/2) Vds / (1 + theta Vov). Fitted to the kit's unit over Vds from 0 to
-0.6 V it missed by up to 2%, four times the agreement the model must reach. The unit's
+I = K (Vov - n Vds/2) Vds / (1 + theta Vov). Fitted to a DC sweep of the kit's unit at tt
+(Vgs 1.1 to 1.3 V, Vds 0 to 0.6 V, a one-off deck on the model bench's netlist) it missed
+by up to 2%, four times the agreement the model must reach. The unit's
 conductance I/Vds falls with Vds faster than linearly, and a quadratic in Vds,
 g0 (1 - Vds/V_a - (Vds/V_b)^2), fits it within 0.1% from 0 to 0.7 V at vdd. A straight
 line of g0 against Vgs over vdd +- 20 mV then put Vth at -0.29 V, so g0 is now
 K Vov / (1 + theta Vov) fitted over Vgs from vdd - 0.3 V to vdd + 20 mV, which gives
-Vth 0.39 V and theta 1.0 /V at tt. The Vds polynomial turns over at about 0.8 V, and the
+Vth 0.39 V and theta 1.0 /V at tt (signoff sim of the model bench). The Vds polynomial turns over at about 0.8 V, and the
 first search for V_T started at I_0 times the ladder's resistance, 3.4 V, where the
 polynomial is negative, and returned 3.4 V. The law now holds its current past the peak,
 and the search stays below it.
@@ -330,5 +331,5 @@ refuses any slack beyond 1e6 ns, and its tests include the value as OpenSTA prin
 Flow run time
 -------------
 The controller is about 470 instances, yet detailed routing took most of the flow's 6
-minutes at 30% utilisation. At 50% it took 128 s in place of 216 s and the whole flow about
-5 minutes, with the same slack and no violations.
+minutes at 30% utilisation (runs of flow/run_flow.py). At 50% it took 128 s in place of
+216 s and the whole flow about 5 minutes, with the same slack and no violations.

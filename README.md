@@ -125,8 +125,8 @@ temperatures and its leakage, the bias, ladder and replica on node T, the loop a
 values of Vref, the comparator's offset at the calibration common mode, and 100 of each
 device under the kit's mismatch models for the spreads. It then runs the SAR's search on
 the transistors of the whole analog top, and `agreement_pct` is the difference between the
-model's full-scale error at that trim and the transistors'. At tt, ss_cold and ff_hot the
-two trims are equal and agree within 0.06%. `yield_pct` calibrates 1000 mismatch draws, and
+model's full-scale error at that trim and the transistors'. In the CI run that the Results
+table names, the two trims are equal at tt, ss_cold and ff_hot and agree within 0.06%. `yield_pct` calibrates 1000 mismatch draws, and
 the bench also prints the output current noise at full scale from `.noise` on the whole
 analog top (100 Hz to 1 MHz). That noise is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
