@@ -154,6 +154,43 @@ with vdd at 20 us, and vddh first with vdd ramped over 1 ms and rst_n released a
 vdd = 0.85 V. Every order ended at the same trim and full-scale error as the normal
 sequence. A power-on reset that follows vdd is expected, as in the sink bench.
 
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - terminal
+     - rating
+     - source and check
+   * - vddh to vss
+     - 3.6 V
+     - the value to which every check holds the hv devices' terminal pairs (row
+       ``reversal``)
+   * - vdd to vss
+     - 1.32 V
+     - the lv devices' value in every check (rows ``x_rating``, ``vdd_absent``)
+   * - out to vss
+     - 12 V
+     - the guard's drain-to-bulk junction, BVNPWhv in the HV-NMOS section of the SG13G2
+       Process Specification (Rev. 1.2), a target value with no minimum given; in use out
+       reaches vddh + 1.0 V, 4.6 V at vddh 3.6 V (row ``reversal_junction``)
+   * - out to vddh
+     - 1.0 V
+     - the operating range; the guard's drain-gate and the cascode's terminals then stay
+       within 3.6 V (row ``reversal``)
+   * - sense, calref
+     - vss to vddh
+     - hv pMOS gates of the comparator
+   * - clk, rst_n, code
+     - vss to vdd
+     - lv gates of the controller
+
+The junction rating comes from the process specification because the hv nMOS model card's
+SOA values (VDS_MAX 3.0 V, VDB_MAX 1.6 V, switched off in the kit) are warning levels, not
+ratings.
+
 Electrical characteristics
 --------------------------
 
@@ -171,8 +208,8 @@ A calibration starts at every rising edge of rst_n. The controller raises run wi
 code_dac at 0 once it sees bias_ok and vdd_ok, and waits until bias_ok, head_ok, vdd_ok
 and run_ok have held together for the settle count. A range check then sets code_dac to 63
 and tries trim 63, which must sink more than 1 mA (cmp high), and trim 0, which must sink
-less (cmp low). The SAR then decides one trim bit every four clocks from the MSB: the trim
-is held for three clocks and the comparator is clocked in the fourth, and a bit is dropped
+less (cmp low). The SAR then decides one trim bit every two clocks from the MSB: the trim
+is held for one clock and the comparator is clocked in the second, and a bit is dropped
 when cmp is high. The result is the largest trim whose full-scale current is at most
 1.000 mA. After three more clocks in good condition the trim is held, cal_done rises, and
 code_dac follows code.
@@ -192,17 +229,17 @@ code_dac follows code.
      - 0
      - reset synchroniser
    * - settle
-     - 40, or 1024 when vdd came up after vddh
+     - 12, or 1024 when vdd came up after vddh
      - 0
      - 0
      - bias_ok, head_ok, vdd_ok and run_ok held, seen through a two-stage synchroniser
    * - range check
-     - 4 + 4
+     - 2 + 2
      - 63
      - 63, then 0
      - cmp high at trim 63 and low at trim 0, else cal_fail
    * - search
-     - 6 x 4
+     - 6 x 2
      - 63
      - MSB first
      - cmp high drops the bit under test
@@ -217,9 +254,12 @@ code_dac follows code.
      - result
      - cal_done high
 
-With both rails up, a calibration takes 82 clocks from the release of rst_n in the
-controller's testbench (design review, E5), and the ``calibration_time`` row gives the
-whole-circuit figure. When vdd_ok is seen low while bias_ok is high, vdd is taken to be
+With both rails up, a calibration takes 38 clocks from the release of rst_n in the
+controller's testbench (design review, E5 and F7), and the ``calibration_time`` row gives
+the whole-circuit figure. The counts rest on two measured settling times, each held by a
+row with a margin of two: a trial's trim step settles at sense to a tenth of a tap within
+half a clock (``trial_settle``), and the bias current and Vref settle to 0.1% within half
+the settle count of bias_ok (``ready_settle``). When vdd_ok is seen low while bias_ok is high, vdd is taken to be
 still rising after vddh, and the settle waits for 1024 clocks of vdd-good, the slowest vdd
 ramp allowed.
 
@@ -230,9 +270,18 @@ parked (run low, code_dac 0) until the next rst_n. The comparator stuck at eithe
 therefore ends in cal_fail, never in cal_done.
 
 Once calibrated, the trim is held until rst_n. A loss of bias_ok or vdd_ok, for example a
-sag of vddh, parks the sink and drops cal_done. The sink resumes at the held trim after
-both flags have been back for 20 clocks and run_ok is seen. head_ok is ignored after a
+sag of vddh, parks the sink and drops cal_done. A phase during which cal_done falls is cut
+at that moment: the sink stays off for the rest of it, so the charge delivered follows
+from the time at which cal_done fell, and the sequencer can balance it in the next phase.
+The sink resumes at the held trim, and cal_done rises again, once both flags have been back
+for 20 clocks, run_ok is seen and code has been back at 0. head_ok is ignored after a
 successful calibration, so calref and the calibration resistor may be switched away.
+
+Between phases the cascode is parked too. Two to three clocks after code reaches 0 the
+controller drops run, which pulls the cascode gate and X low, so the leakage of the off
+units no longer flows from out (``idle_current`` row). Any nonzero code raises run in the
+same instant as it reaches the DAC, and the phase then starts from that parked state, as
+the ``settling`` row's step does. cal_done stays high throughout.
 
 Output current noise
 --------------------

@@ -35,3 +35,24 @@ def startup_settle(times, current, ok, vddh, ramp_end, tolerance, band=BAND):
     if not ok[-1] > vddh[-1] / 2:
         raise MeasurementError(f"bias_ok is low at the end ({ok[-1]:.3f} V at vddh {vddh[-1]:.3f} V)")
     return point, settle_time(times, current, ramp_end, point, tolerance)
+
+
+def ready_time(times, current, vref, ok, vddh, ramp_end, tolerance):
+    """Time from the later of bias_ok's last rise and the ramp's end until both the bias
+    current and Vref stay within `tolerance` of their operating points.
+
+    During a slow ramp the bias follows the supply, so the count starts at the ramp's end."""
+    if not len(times) == len(current) == len(vref) == len(ok) == len(vddh):
+        raise MeasurementError("columns of unequal length")
+    rise = None
+    for time, level, rail in zip(times, ok, vddh):
+        high = level > rail / 2
+        if high and rise is None:
+            rise = time
+        elif not high:
+            rise = None
+    if rise is None:
+        raise MeasurementError("bias_ok is low at the end")
+    start = max(rise, ramp_end)
+    return max(settle_time(times, current, start, operating_point(times, current), tolerance),
+               settle_time(times, vref, start, operating_point(times, vref), tolerance))

@@ -149,3 +149,70 @@ def comparator(trials, decisions, resolution=0.1e-3, overdrive=1e-3):
         "fall": delays["high"],
         "decision": max(delays.values()),
     }
+
+
+def check_final(final, target, window):
+    """Refuses a final value more than `window` (relative) away from `target`."""
+    if not math.isfinite(final) or abs(final / target - 1) > window:
+        raise MeasurementError(f"final value {final:.6g} is not within {window * 100:g}% of {target:.6g}")
+    return final
+
+
+def step_settle(times, values, start, final, tolerance, tail):
+    """Settling time after `start` to within `tolerance` of `final`, and whether it settled.
+
+    The last `tail` of the run must lie inside the band. If it does not, the step has not
+    settled within the run, and the time from `start` to the end is returned as a lower
+    bound with False."""
+    if len(times) < 2 or times[-1] - start <= tail:
+        raise MeasurementError("run shorter than its tail window after the step")
+    band = abs(final) * tolerance
+    end = times[-1]
+    tail_out = any(abs(value - final) > band for time, value in zip(times, values) if time >= end - tail)
+    if tail_out:
+        return end - start, False
+    return settle_time(times, values, start, final, tolerance), True
+
+
+def trial_settle(times, values, starts, end, finals, band, tail):
+    """Worst settling time over consecutive trials, and the trial that gave it.
+
+    Trial k runs from starts[k] to the next start (or `end`) and must come within the
+    absolute `band` of finals[k]; one that is still outside in its last `tail` counts as
+    its whole length."""
+    if len(starts) != len(finals) or not starts:
+        raise MeasurementError(f"{len(starts)} trial starts for {len(finals)} final values")
+    if len(times) != len(values) or not times or times[-1] < end - 1e-12:
+        raise MeasurementError("waveform ends before the last trial")
+    worst, worst_trial = -1.0, -1
+    stops = list(starts[1:]) + [end]
+    for trial, (start, stop, final) in enumerate(zip(starts, stops, finals)):
+        if stop <= start:
+            raise MeasurementError("trial starts are not rising")
+        window = [(t, v) for t, v in zip(times, values) if t <= stop]
+        if final == 0:
+            raise MeasurementError(f"final value of trial {trial} is zero")
+        settle, _ = step_settle([t for t, _ in window], [v for _, v in window], start, final,
+                                band / abs(final), tail)
+        if settle > worst:
+            worst, worst_trial = settle, trial
+    return worst, worst_trial
+
+
+def side_settle(times, values, start, stop, threshold, margin):
+    """Time from `start` until `values` stays beyond `threshold` by `margin`, on the side where
+    it is at `stop`, until `stop`.
+
+    A trial that is not `margin` clear of the threshold at `stop` cannot be decided and
+    fails."""
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= stop + 1e-12]
+    if len(window) < 2 or not times or times[-1] < stop - 1e-12:
+        raise MeasurementError("waveform does not cover the trial")
+    side = 1.0 if window[-1][1] > threshold else -1.0
+    if side * (window[-1][1] - threshold) < margin:
+        raise MeasurementError(f"trial ends {abs(window[-1][1] - threshold) * 1e3:.2f} mV from the threshold")
+    last_out = start
+    for time, value in window:
+        if side * (value - threshold) < margin:
+            last_out = time
+    return last_out - start

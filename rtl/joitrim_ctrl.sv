@@ -3,8 +3,11 @@
 // they, calref headroom and the read-back of run have held together for the settle count,
 // and for 1 ms if vdd came up after vddh. A range check at trim 63 and trim 0
 // then comes ahead of a 6-bit SAR on trim, both with the DAC at full scale, and a lost
-// condition aborts them. The trim found is held until the next reset, and a later loss of
-// bias or vdd only parks the sink until both have been back for the resume count.
+// condition aborts them. The trim found is held until the next reset. A later loss of
+// bias or vdd parks the sink for the rest of the running phase: it resumes only once both
+// have been back for the resume count and code has been seen at zero. Between phases the
+// cascode is parked too (run low) after a few clocks at code zero, and any nonzero code
+// raises run again at once.
 
 `timescale 1ns / 1ps
 
@@ -25,8 +28,15 @@ module joitrim_ctrl (
   output logic       run
 );
 
-  localparam int SETTLE_CYCLES = 40;
+  // Counts from the measured settling, each with a margin of at least two. A range-check
+  // trial only has to land clear of calref, which takes under 0.2 us, so it is held for
+  // one clock. A search trial settles to a tenth of a tap within about 1.05 us, so it is
+  // held for three. The bias and Vref settle to 0.1% within 2.5 us of bias_ok.
+  localparam int SETTLE_CYCLES = 8;
+  localparam int RANGE_DECISION_CYCLES = 2;
+  localparam int SEARCH_DECISION_CYCLES = 4;
   localparam int RESUME_CYCLES = 20;
+
 
   // The full scale moves about 2% per 100 mV of vdd, so a calibration taken on a rising
   // vdd reads high. When vdd_ok is seen low while bias_ok is high, vdd is still coming up
@@ -50,6 +60,8 @@ module joitrim_ctrl (
   localparam logic [5:0] SETTLE_LAST = 6'(SETTLE_CYCLES - 1);
   localparam logic [5:0] RESUME_LAST = 6'(RESUME_CYCLES - 1);
   localparam logic [5:0] CONFIRM_LAST = 6'(CONFIRM_CYCLES - 1);
+  localparam logic [1:0] RANGE_LAST = 2'(RANGE_DECISION_CYCLES - 1);
+  localparam logic [1:0] SEARCH_LAST = 2'(SEARCH_DECISION_CYCLES - 1);
   localparam int RAMP_BITS = $clog2(RAMP_CYCLES);
   localparam logic [RAMP_BITS-1:0] RAMP_LAST = RAMP_BITS'(RAMP_CYCLES - 1);
 
@@ -80,6 +92,11 @@ module joitrim_ctrl (
   logic [1:0] prime;
   logic       late;
   logic [RAMP_BITS-1:0] ramp_count;
+  logic       code_zero, run_hold;
+  logic [1:0] zero_sync;
+  logic       zero_held;
+  logic       zero_seen, zero_seen_next;
+  logic       idle;
 
   // Reset: asserted at once, released on the clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -114,6 +131,16 @@ module joitrim_ctrl (
     end
   end
 
+  // Code zero, synchronised for the state machine; run itself follows the raw code
+  assign code_zero = (code == 6'd0);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) zero_sync <= 2'b00;
+    else          zero_sync <= {zero_sync[0], code_zero};
+  end
+
+  assign zero_held = zero_sync[1];
+
   // run_ok only counts while run is high, which holds in every state that reads it
   assign start_ok = &seen;
   assign powered  = seen[3] & seen[1];
@@ -134,6 +161,7 @@ module joitrim_ctrl (
     retried_next = retried;
     wait_next    = wait_count;
     hold_next    = hold_count;
+    zero_seen_next = zero_seen;
 
     case (state)
       WAIT: begin
@@ -148,11 +176,11 @@ module joitrim_ctrl (
         end
       end
 
-      // Each decision holds its trim for three clocks and clocks the comparator in the
-      // fourth. The edge that ends the fourth takes cmp and sets the next trim.
+      // Each decision holds its trim and clocks the comparator in its last clock. The edge
+      // that ends that clock takes cmp and sets the next trim.
       CHECK_HIGH: begin
-        phase_next = phase + 2'd1;
-        if (phase == 2'd3) begin
+        phase_next = (phase == RANGE_LAST) ? 2'd0 : phase + 2'd1;
+        if (phase == RANGE_LAST) begin
           if (cmp) begin
             state_next = CHECK_LOW;
             trim_next  = 6'd0;
@@ -163,8 +191,8 @@ module joitrim_ctrl (
       end
 
       CHECK_LOW: begin
-        phase_next = phase + 2'd1;
-        if (phase == 2'd3) begin
+        phase_next = (phase == RANGE_LAST) ? 2'd0 : phase + 2'd1;
+        if (phase == RANGE_LAST) begin
           if (cmp) begin
             state_next = FAIL;
           end else begin
@@ -176,8 +204,8 @@ module joitrim_ctrl (
       end
 
       SEARCH: begin
-        phase_next = phase + 2'd1;
-        if (phase == 2'd3) begin
+        phase_next = (phase == SEARCH_LAST) ? 2'd0 : phase + 2'd1;
+        if (phase == SEARCH_LAST) begin
           if (trial == 6'd1) begin
             state_next = CONFIRM;
             trim_next  = kept;
@@ -197,22 +225,27 @@ module joitrim_ctrl (
 
       DONE: begin
         if (!powered) begin
-          state_next = PARK;
-          hold_next  = 6'd0;
+          state_next     = PARK;
+          hold_next      = 6'd0;
+          zero_seen_next = 1'b0;
         end
       end
 
+      // A park cuts the running phase: the sink stays off until code has been back at
+      // zero, so it never rejoins a phase part-way.
       PARK: begin
+        zero_seen_next = zero_seen | zero_held;
         hold_next = powered ? hold_count + 6'd1 : 6'd0;
         if (powered && hold_count == RESUME_LAST)
           state_next = RESUME;
       end
 
       RESUME: begin
+        zero_seen_next = zero_seen | zero_held;
         if (!powered) begin
           state_next = PARK;
           hold_next  = 6'd0;
-        end else if (run_seen) begin
+        end else if (run_seen && zero_seen_next) begin
           state_next = DONE;
         end
       end
@@ -245,7 +278,9 @@ module joitrim_ctrl (
       retried    <= 1'b0;
       wait_count <= '0;
       hold_count <= 6'd0;
-      run        <= 1'b0;
+      zero_seen  <= 1'b0;
+      idle       <= 1'b0;
+      run_hold   <= 1'b0;
       full_scale <= 1'b0;
       cmp_clk    <= 1'b0;
       cal_done   <= 1'b0;
@@ -258,15 +293,21 @@ module joitrim_ctrl (
       retried    <= retried_next;
       wait_count <= wait_next;
       hold_count <= hold_next;
-      run        <= (state_next != PARK) && (state_next != FAIL) && (state_next != WAIT || powered);
+      zero_seen  <= zero_seen_next;
+      idle       <= (state_next == DONE) && zero_held;
+      run_hold   <= (state_next != PARK) && (state_next != FAIL) && (state_next != WAIT || powered);
       full_scale <= (state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||
                     (state_next == SEARCH);
-      cmp_clk    <= ((state_next == CHECK_HIGH) || (state_next == CHECK_LOW) ||
-                     (state_next == SEARCH)) && phase_next == 2'd3;
+      cmp_clk    <= ((state_next == CHECK_HIGH) || (state_next == CHECK_LOW)) && phase_next == RANGE_LAST ||
+                    (state_next == SEARCH) && phase_next == SEARCH_LAST;
       cal_done   <= (state_next == DONE);
       cal_fail   <= (state_next == FAIL);
     end
   end
+
+  // Idle park between phases: two clocks after code reaches zero the cascode is parked,
+  // and a nonzero code lifts run in the same instant as it reaches the DAC.
+  assign run = run_hold & ~(idle & code_zero);
 
   // Stimulus path
   always_comb begin

@@ -5,13 +5,17 @@
 module joitrim_ctrl_tb;
 
   localparam time PERIOD = 1000ns;
-  localparam int SETTLE_CYCLES = 40;
+  localparam int SETTLE_CYCLES = 8;
+  localparam int RANGE_DECISION_CYCLES = 2;
+  localparam int SEARCH_DECISION_CYCLES = 4;
   localparam int RESUME_CYCLES = 20;
   localparam int TIMEOUT_CYCLES = 8192;
   localparam int RAMP_CYCLES = 1024;
-  localparam int RANGE_CHECK_CYCLES = 8;
-  localparam int SEARCH_CYCLES = 24;
-  localparam int MAX_CAL_CYCLES = 100;
+  localparam int RANGE_CHECK_CYCLES = 2 * RANGE_DECISION_CYCLES;
+  localparam int SEARCH_CYCLES = 6 * SEARCH_DECISION_CYCLES;
+
+  // Calibration must end within 50 us of the release of rst_n at 1 MHz.
+  localparam int MAX_CAL_CYCLES = 50;
   localparam int PARKED_WATCH_CYCLES = 200;
   localparam int ABORT_CYCLES = 3;
 
@@ -140,8 +144,8 @@ module joitrim_ctrl_tb;
     if (cal_done === 1'b1) begin
       if (code_dac !== code)
         fail($sformatf("code_dac %0d does not follow code %0d", code_dac, code));
-      if (run !== 1'b1)
-        fail("cal_done without run");
+      if (run !== 1'b1 && code !== 6'd0)
+        fail($sformatf("cal_done and code %0d without run", code));
       if (!success_seen) begin
         success_seen = 1'b1;
         held_trim = trim;
@@ -170,14 +174,14 @@ module joitrim_ctrl_tb;
     end
     full_before = full_now;
 
-    // trim steady for three clocks before and through the comparator clock
+    // trim steady for the clocks before and through the comparator clock
     if (trim !== trim_seen) trim_stable = 0;
     else                    trim_stable++;
     trim_seen = trim;
     if (cmp_clk === 1'b1) begin
       if (!full_now || run !== 1'b1)
         fail("cmp_clk outside a range check or search");
-      if (trim_stable < 3)
+      if (trim_stable < (dut.state == 4'd3 ? SEARCH_DECISION_CYCLES : RANGE_DECISION_CYCLES) - 1)
         fail($sformatf("trim moved %0d cycles before the comparator decision", trim_stable));
     end
   end
@@ -374,7 +378,7 @@ module joitrim_ctrl_tb;
   endtask
 
   initial begin
-    int taken, to_zero, to_run, to_done, fastest, slowest, right, fail_at, mark;
+    int taken, to_zero, to_run, to_done, fastest, slowest, right, fail_at, mark, live, ready;
     int quiet_attempts, edge_attempts;
 
     $timeformat(-6, 3, " us", 0);
@@ -395,8 +399,8 @@ module joitrim_ctrl_tb;
       if (pulses != 8 || attempts != 1 || full_clocks != RANGE_CHECK_CYCLES + SEARCH_CYCLES)
         fail($sformatf("target %0d: %0d comparator clocks, %0d attempts, %0d clocks at code 63",
                        value, pulses, attempts, full_clocks));
-      if (run !== 1'b1 || cal_fail !== 1'b0)
-        fail($sformatf("target %0d: run %b cal_fail %b", value, run, cal_fail));
+      if ((run !== 1'b1 && code !== 6'd0) || cal_fail !== 1'b0)
+        fail($sformatf("target %0d: run %b with code %0d, cal_fail %b", value, run, code, cal_fail));
       if (value % 8 == 3) check_code_follows();
     end
     close_case("good targets 0 to 62", $sformatf("%0d of 63 trims equal to the target, each with 8 comparator clocks and %0d clocks at code 63",
@@ -472,7 +476,13 @@ module joitrim_ctrl_tb;
     clocks_until_run(1'b1, 100, to_run);
     if (to_run < RESUME_CYCLES)
       fail($sformatf("D1 resumed %0d clocks after bias_ok", to_run));
+    clocks(20);
+    if (cal_done !== 1'b0 || code_dac !== 6'd0)
+      fail($sformatf("D1: rejoined the running phase, cal_done %b code_dac %0d", cal_done, code_dac));
+    off_edge();
+    code = 6'd0;
     clocks_until_done(1'b1, 10, to_done);
+    code = 6'd20;
     if (cal_done !== 1'b1 || trim !== 6'd27)
       fail($sformatf("D1 resume: cal_done %b trim %0d", cal_done, trim));
     clocks(100);
@@ -520,6 +530,11 @@ module joitrim_ctrl_tb;
     if (cal_done !== 1'b0)
       fail("E2: cal_done before run_ok");
     shifter_ok = 1'b1;
+    clocks(10);
+    if (cal_done !== 1'b0 || code_dac !== 6'd0)
+      fail($sformatf("E2: rejoined the running phase, cal_done %b code_dac %0d", cal_done, code_dac));
+    off_edge();
+    code = 6'd0;
     clocks_until_done(1'b1, 10, to_done);
     to_done = edges - mark;
     if (cal_done !== 1'b1 || trim !== 6'd45 || to_done <= to_run)
@@ -545,11 +560,71 @@ module joitrim_ctrl_tb;
     off_edge();
     vdd_ok = 1'b1;
     clocks_until_run(1'b1, 100, to_run);
+    off_edge();
+    code = 6'd0;
     clocks_until_done(1'b1, 10, to_done);
-    if (to_run < RESUME_CYCLES || cal_done !== 1'b1 || trim !== 6'd45)
-      fail($sformatf("vdd_ok resume: run back after %0d clocks, cal_done %b trim %0d", to_run, cal_done, trim));
+    off_edge();
+    code = 6'd13;
+    clocks(2);
+    if (to_run < RESUME_CYCLES || cal_done !== 1'b1 || trim !== 6'd45 || run !== 1'b1)
+      fail($sformatf("vdd_ok resume: run back after %0d clocks, cal_done %b trim %0d run %b", to_run, cal_done, trim, run));
     close_case("vdd_ok lost after cal_done, head_ok ignored",
                $sformatf("parked %0d clocks after the loss, run back %0d clocks after vdd_ok, trim %0d", to_zero, to_run, trim));
+
+    // F3: a park in the middle of a phase cuts it; the sink waits for code 0
+    open_case();
+    calibrate(30, taken);
+    off_edge();
+    code = 6'd63;
+    clocks(10);
+    off_edge();
+    bias_ok = 1'b0;
+    clocks(5);
+    off_edge();
+    bias_ok = 1'b1;
+    live = 0;
+    ready = 0;
+    repeat (100) begin
+      @(posedge clk);
+      #1;
+      if (code_dac !== 6'd0) live++;
+      if (cal_done !== 1'b0) ready++;
+    end
+    off_edge();
+    code = 6'd0;
+    clocks_until_done(1'b1, 10, to_done);
+    off_edge();
+    code = 6'd63;
+    #1;
+    if (live != 0 || ready != 0 || cal_done !== 1'b1 || code_dac !== 6'd63 || trim !== 6'd30)
+      fail($sformatf("F3 park mid-phase: %0d clocks at nonzero code_dac and %0d with cal_done before code 0, then cal_done %b code_dac %0d trim %0d",
+                     live, ready, cal_done, code_dac, trim));
+    close_case("F3 park in mid-phase with code held at 63",
+               $sformatf("%0d clocks at nonzero code_dac and %0d with cal_done in 100 clocks after the bias returned; cal_done %0d clocks after code 0, trim %0d",
+                         live, ready, to_done, trim));
+
+    // F4: the cascode is parked between phases, and a code lifts run at once
+    open_case();
+    off_edge();
+    code = 6'd40;
+    clocks(5);
+    if (run !== 1'b1 || code_dac !== 6'd40)
+      fail($sformatf("F4: run %b code_dac %0d at code 40", run, code_dac));
+    off_edge();
+    code = 6'd0;
+    clocks_until_run(1'b0, 10, to_zero);
+    clocks(20);
+    if (to_zero > 3 || run !== 1'b0 || cal_done !== 1'b1)
+      fail($sformatf("F4 idle: run low %0d clocks after code 0, then run %b cal_done %b", to_zero, run, cal_done));
+    off_edge();
+    code = 6'd40;
+    #1;
+    if (run !== 1'b1 || code_dac !== 6'd40)
+      fail($sformatf("F4 resume: run %b code_dac %0d 1 ns after code 40", run, code_dac));
+    off_edge();
+    code = 6'd0;
+    close_case("F4 idle park between phases",
+               $sformatf("run low %0d clocks after code 0 with cal_done held, back 1 ns after code 40", to_zero));
 
     // E1: vdd_ok held low, then run_ok held low, then vdd-good late
     open_case();
@@ -686,13 +761,13 @@ module joitrim_ctrl_tb;
     // range check uses one
     open_case();
     start_with(37, 1'b1, 1'b1, 1'b1, 1'b1);
-    clocks(20);
+    clocks(SETTLE_CYCLES - 2);
     off_edge();
     bias_ok = 1'b0;
     clocks(2);
     off_edge();
     bias_ok = 1'b1;
-    clocks(30);
+    clocks(SETTLE_CYCLES / 2);
     off_edge();
     head_ok = 1'b0;
     clocks(1);
@@ -765,6 +840,8 @@ module joitrim_ctrl_tb;
     #(PERIOD / 10);
     bias_ok = 1'b1;
     clocks_until_done(1'b0, 5, to_zero);
+    off_edge();
+    code = 6'd0;
     clocks_until_done(1'b1, 100, to_done);
     if (cal_done !== 1'b1 || trim !== 6'd50 || to_done < RESUME_CYCLES)
       fail($sformatf("glitch after cal_done: cal_done %b trim %0d back after %0d clocks", cal_done, trim, to_done));

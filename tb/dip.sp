@@ -91,16 +91,25 @@ end
 let over = (bin_worst / 1m - 1) * 100
 echo "over_pct = $&over"
 
-* Current once ready again: cal_done's second rise is the resume after the sag. The
-* code follows from that edge, so the first 2 us (the settling limit) are left out, and
-* the window ends where the code falls at the end of the phase.
+* A park cuts phase 1: from a clock after cal_done falls until the code falls at the end of
+* the phase the sink must stay off. The sink resumes at the held trim once the bias is back
+* and code has been 0, which is after phase 1, so cal_done rises again before phase 2.
 meas tran m_before avg i(vout) from=$&t_before0 to=$&t_before1
+meas tran m_park when v(cal_done)=$&half td=$&t_p1 fall=1
+let t_cut = m_park + 1u
+let sunk_abs = abs(i(vout))
+meas tran m_cut max sunk_abs from=$&t_cut to=$&t_code_off
+let cut = 100 * m_cut / 1m
+echo "cut_pct = $&cut"
 meas tran m_resume when v(cal_done)=$&half rise=2
 let resume_us = (m_resume - t_sag) * 1e6
 echo "resume_us = $&resume_us"
-let t_ready = m_resume + 2u
-meas tran m_high max i(vout) from=$&t_ready to=$&t_code_off
-meas tran m_low min i(vout) from=$&t_ready to=$&t_code_off
+
+* Current once ready again, over phase 2 after its first 2 us (the settling limit)
+let t_ready = t_p2 + 2u
+let t_p2_code_off = t_p2 + 100u - 10n
+meas tran m_high max i(vout) from=$&t_ready to=$&t_p2_code_off
+meas tran m_low min i(vout) from=$&t_ready to=$&t_p2_code_off
 let ready_error = 100 * max(abs(m_high / m_before - 1), abs(m_low / m_before - 1))
 echo "ready_error_pct = $&ready_error"
 

@@ -41,6 +41,11 @@ let f_unity = 0
 let trim = 0
 let step = 32
 let trial = 0
+let gain_low = 0
+let gain_min = 0
+let regulated = 0
+let unregulated = 0
+let f_code = 0
 
 * The largest trim whose full scale is at most 1 mA, as the SAR finds it, so the output
 * stays inside its compliance at every corner.
@@ -57,6 +62,8 @@ end
 alter vtrim dc = $&trim
 echo "trim = $&trim"
 
+* Each code starts unregulated. A code whose loop gain is under 40 dB at 1 kHz or never
+* crosses 0 dB counts as 0 degrees of margin.
 while code < 64
   alter vcode dc = $&code
   ac dec 20 1k 1g
@@ -67,17 +74,30 @@ while code < 64
   if code = 63
     wrdata loop_code63.txt gain
   end
-  meas ac f_unity when vdb(gain)=0 fall=1
-  let phase = cph(gain)
-  meas ac phase_unity find phase when vdb(gain)=0 fall=1
-  let pm = 180 + phase_unity * 180 / pi
+  let gain_db = vdb(gain)
+  let gain_low = gain_db[0]
+  let gain_min = vecmin(gain_db)
+  let pm = 0
+  let f_code = 0
+  let regulated = (gain_low ge 40) & (gain_min lt 0)
+  if regulated
+    meas ac f_unity when vdb(gain)=0 fall=1
+    let phase = cph(gain)
+    meas ac phase_unity find phase when vdb(gain)=0 fall=1
+    let pm = 180 + phase_unity * 180 / pi
+    let f_code = f_unity
+  else
+    let unregulated = unregulated + 1
+    echo "unregulated code $&code: $&gain_low dB at 1 kHz, lowest gain $&gain_min dB"
+  end
   if pm < worst
     let worst = pm
     let worst_code = code
-    let ugf = f_unity
+    let ugf = f_code
   end
   let code = code + 1
 end
+echo "unregulated_codes = $&unregulated"
 echo "worst_code = $&worst_code"
 let ugf = ugf / 1e6
 echo "ugf_mhz = $&ugf"

@@ -25,6 +25,9 @@ meas tran m_x max v(xip.xloop.x)
 compose hv_all values $&m_guard_ds $&m_guard_gd $&m_cas_ds $&m_cas_gd
 let hv_max = vecmax(hv_all)
 echo "out_start_v = $&m_out"
+
+* The guard's drain-to-bulk junction sees out against vss, the bulk of every hv nMOS.
+echo "junction_max_v = $&m_out"
 echo "hv_max_v = $&hv_max"
 echo "x_max_v = $&m_x"
 .endc

@@ -27,11 +27,12 @@ cvok vok 0 10f
 .control
 set num_threads=1
 option method=gear maxord=1 reltol=1e-4 abstol=1e-10
-save i(vi0) v(ok) v(vddh)
+save i(vi0) v(ok) v(vddh) v(vref)
 run
 let ibias = i(vi0)
 let ok_v = v(ok)
 let vddh_v = v(vddh)
-wrdata startup.txt ibias ok_v vddh_v
+let vref_v = v(vref)
+wrdata startup.txt ibias ok_v vddh_v vref_v
 .endc
 .end

@@ -1,27 +1,38 @@
 #!/usr/bin/env python3
-"""Settling time of the code 0 to 63 step that tb/step.sp wrote."""
+"""Settling of the code 0 to 63 step that tb/step.sp wrote, against its DC final value."""
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joitrim.measure import MeasurementError, read_columns, settle_time  # noqa: E402
+from joitrim.measure import MeasurementError, check_final, read_columns, step_settle  # noqa: E402
 
-STEP_TIME = 1e-6
+STEP_TIME = 4e-6
 TOLERANCE = 0.01
+TAIL = 2e-6
+FULL_SCALE = 1e-3
+FINAL_WINDOW = 0.025
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        final_rows = read_columns(folder / "step_final.txt", 2)
+        if len(final_rows) != 1:
+            raise MeasurementError(f"step_final.txt: expected one value, got {len(final_rows)}")
+        final = final_rows[0][1]
+        print(f"final_error_pct = {(final / FULL_SCALE - 1) * 100:.4f}")
+        check_final(final, FULL_SCALE, FINAL_WINDOW)
         rows = read_columns(folder / "step.txt", 2)
-        times = [row[0] for row in rows]
-        current = [row[1] for row in rows]
-        settle = settle_time(times, current, STEP_TIME, current[-1], TOLERANCE)
+        settle, settled = step_settle([row[0] for row in rows], [row[1] for row in rows],
+                                      STEP_TIME, final, TOLERANCE, TAIL)
     except MeasurementError as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
+    if not settled:
+        print(f"step: outside 1% of the final value in the last {TAIL * 1e6:g} us; "
+              "the figure is the whole run after the step, a lower bound", file=sys.stderr)
     print(f"settle_us = {settle * 1e6:.4f}")
     return 0
 

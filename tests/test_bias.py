@@ -59,3 +59,30 @@ def test_too_short_run_fails():
     times, current, ok, vddh = run(length=100)
     with pytest.raises(MeasurementError):
         startup_settle(times, current, ok, vddh, RAMP_END, 0.02)
+
+
+def test_ready_time_counts_from_bias_ok_after_the_ramp():
+    from joitrim.bias import ready_time
+    times, current, ok, vddh = run()
+    vref = [0.2 * value / 25e-6 for value in current]
+    # ok rises at 5 us, after the ramp: the current is then 1 - exp(-4) of its way, and
+    # 0.1% is reached at tau * ln(1000) after the ramp's end
+    ready = ready_time(times, current, vref, ok, vddh, RAMP_END, 0.001)
+    assert ready == pytest.approx(TAU * math.log(1000) - 4e-6, abs=31e-9)
+
+
+def test_ready_time_takes_the_slower_of_bias_and_vref():
+    from joitrim.bias import ready_time
+    times, current, ok, vddh = run()
+    slow = [0.2 * (1 - math.exp(-(t - RAMP_END) / (3 * TAU))) if t > RAMP_END else 0.0 for t in times]
+    ready = ready_time(times, current, slow, ok, vddh, RAMP_END, 0.001)
+    assert ready == pytest.approx(3 * TAU * math.log(1000) - 4e-6, abs=91e-9)
+    ready = ready_time(times, slow, current, ok, vddh, RAMP_END, 0.001)
+    assert ready == pytest.approx(3 * TAU * math.log(1000) - 4e-6, abs=91e-9)
+
+
+def test_ready_time_with_bias_ok_low_fails():
+    from joitrim.bias import ready_time
+    times, current, _, vddh = run()
+    with pytest.raises(MeasurementError, match="bias_ok"):
+        ready_time(times, current, current, [0.0] * len(times), vddh, RAMP_END, 0.001)

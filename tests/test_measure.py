@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from joitrim.measure import MeasurementError, linearity, read_columns, settle_time, trim_coverage
+from joitrim.measure import (MeasurementError, check_final, linearity, read_columns, settle_time, step_settle,
+                             trim_coverage)
 
 LSB = 1e-3 / 63
 
@@ -114,3 +115,122 @@ def test_trim_coverage_at_either_end():
 def test_trim_coverage_refuses_falling_sweep():
     with pytest.raises(MeasurementError, match="falls"):
         trim_coverage(list(reversed(sweep())))
+
+
+def step_run(final=1e-3, tail_share=0.0, tail_tau=50e-6, tau=0.2e-6, start=4e-6, end=14e-6):
+    times = [k * 2e-9 for k in range(round(end / 2e-9) + 1)]
+    values = []
+    for t in times:
+        if t < start:
+            values.append(0.0)
+            continue
+        fast = (1 - tail_share) * (1 - math.exp(-(t - start) / tau))
+        slow = tail_share * (1 - math.exp(-(t - start) / tail_tau))
+        values.append(final * (fast + slow))
+    return times, values
+
+
+def test_step_settle_known_answer():
+    times, values = step_run()
+    settle, settled = step_settle(times, values, 4e-6, 1e-3, 0.01, 2e-6)
+    assert settled
+    assert settle == pytest.approx(0.2e-6 * math.log(100), abs=3e-9)
+
+
+def test_step_slow_tail_is_not_settled():
+    # 2% left on a 50 us time constant: the band is never reached within the run
+    times, values = step_run(tail_share=0.02)
+    settle, settled = step_settle(times, values, 4e-6, 1e-3, 0.01, 2e-6)
+    assert not settled
+    assert settle == pytest.approx(10e-6, abs=5e-9)
+
+
+def test_step_against_a_final_value_twice_too_high_never_settles():
+    times, values = step_run()
+    settle, settled = step_settle(times, values, 4e-6, 2e-3, 0.01, 2e-6)
+    assert not settled
+
+
+def test_step_run_shorter_than_its_tail_fails():
+    times, values = step_run(end=5e-6)
+    with pytest.raises(MeasurementError):
+        step_settle(times, values, 4e-6, 1e-3, 0.01, 2e-6)
+
+
+def test_final_value_within_window():
+    assert check_final(1.02e-3, 1e-3, 0.025) == pytest.approx(1.02e-3)
+    assert check_final(0.98e-3, 1e-3, 0.025) == pytest.approx(0.98e-3)
+
+
+@pytest.mark.parametrize("final", [1.03e-3, 0.97e-3, 2e-3, 0.5e-3, -1e-3, float("nan")])
+def test_final_value_outside_window_is_refused(final):
+    with pytest.raises(MeasurementError):
+        check_final(final, 1e-3, 0.025)
+
+
+def trials_run(taus, starts=(1e-6, 3e-6, 5e-6), end=7e-6, levels=(1.3, 1.0, 1.2)):
+    """Each trial relaxes from where the last one left off towards its level."""
+    times = [k * 2e-9 for k in range(round(end / 2e-9) + 1)]
+    values = []
+    origin, trial = 1.0, -1
+    value = 1.0
+    for t in times:
+        while trial + 1 < len(starts) and t >= starts[trial + 1]:
+            trial += 1
+            origin = value
+        if trial >= 0:
+            level, tau = levels[trial], taus[trial]
+            value = level - (level - origin) * math.exp(-(t - starts[trial]) / tau)
+        values.append(value)
+    return times, values
+
+
+def test_trial_settle_picks_the_slowest_trial_in_either_order():
+    from joitrim.measure import trial_settle
+    for taus, slowest in (((0.05e-6, 0.1e-6, 0.02e-6), 1), ((0.1e-6, 0.05e-6, 0.02e-6), 0)):
+        times, values = trials_run(taus)
+        worst, trial = trial_settle(times, values, [1e-6, 3e-6, 5e-6], 7e-6, [1.3, 1.0, 1.2], 2.7e-3, 0.5e-6)
+        assert trial == slowest
+        # step of 0.3 V settling to 2.7 mV: tau * ln(0.3 / 2.7e-3)
+        assert worst == pytest.approx(max(taus) * math.log(0.3 / 2.7e-3), abs=5e-9)
+
+
+def test_trial_that_never_settles_counts_its_whole_length():
+    from joitrim.measure import trial_settle
+    times, values = trials_run((0.05e-6, 5e-6, 0.02e-6))
+    worst, trial = trial_settle(times, values, [1e-6, 3e-6, 5e-6], 7e-6, [1.3, 1.0, 1.2], 2.7e-3, 0.5e-6)
+    assert trial == 1
+    assert worst == pytest.approx(2e-6, abs=5e-9)
+
+
+def test_trial_settle_with_missing_final_fails():
+    from joitrim.measure import trial_settle
+    times, values = trials_run((0.05e-6, 0.1e-6, 0.02e-6))
+    with pytest.raises(MeasurementError):
+        trial_settle(times, values, [1e-6, 3e-6, 5e-6], 7e-6, [1.3, 1.0], 2.7e-3, 0.5e-6)
+
+
+def test_side_settle_rising_and_falling():
+    from joitrim.measure import side_settle
+    tau = 0.1e-6
+    times = [k * 1e-9 for k in range(2001)]
+    rising = [1.0 - 0.8 * math.exp(-t / tau) for t in times]
+    # 0.2 V towards 1.0 V: beyond 0.5 V + 10 mV once exp(-t/tau) < 0.49 / 0.8
+    expected = tau * math.log(0.8 / 0.49)
+    assert side_settle(times, rising, 0.0, 2e-6, 0.5, 0.01) == pytest.approx(expected, abs=2e-9)
+    falling = [1.0 - value for value in rising]
+    assert side_settle(times, falling, 0.0, 2e-6, 0.5, 0.01) == pytest.approx(expected, abs=2e-9)
+
+
+def test_side_settle_too_close_to_decide_fails():
+    from joitrim.measure import side_settle
+    times = [k * 1e-9 for k in range(1001)]
+    with pytest.raises(MeasurementError, match="from the threshold"):
+        side_settle(times, [0.505] * 1001, 0.0, 1e-6, 0.5, 0.01)
+
+
+def test_side_settle_short_waveform_fails():
+    from joitrim.measure import side_settle
+    times = [k * 1e-9 for k in range(500)]
+    with pytest.raises(MeasurementError):
+        side_settle(times, [1.0] * 500, 0.0, 1e-6, 0.5, 0.01)

@@ -170,11 +170,13 @@ bench of `signoff/joitrim.toml` simulates that extracted netlist.
 After rst_n rises, the controller raises run with code_dac at 0 once bias_ok and vdd_ok are
 high, and waits until bias_ok, head_ok (vddh high enough to carry 1 mA through the 2.00 kohm
 resistor, about 2.65 V) and vdd-good (vdd_ok, a detector on vddh that trips near 0.9 V, and
-run_ok, run read back through level_up and a level_down) have held together for 40 clocks.
+run_ok, run read back through level_up and a level_down) have held together for 12 clocks.
 A range check follows: code 63 at trim 63 must give cmp 1 and at trim 0 cmp 0. The SAR
-then decides one trim bit every four clocks from the MSB, and the result is the largest
-trim whose full-scale current is at most 1.000 mA. Calibration takes 82 clocks from the
-release of rst_n. Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
+then decides one trim bit every two clocks from the MSB, and the result is the largest
+trim whose full-scale current is at most 1.000 mA. Calibration takes 38 clocks from the
+release of rst_n. The settle count and the two clocks a decision come from the measured
+settling of the bias, Vref and a trial's trim step, with a margin of two (rows
+``ready_settle`` and ``trial_settle``). Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
 up after vddh (vdd_ok low while bias_ok is high), the search waits until vdd-good has held
 for 1024 clocks, the slowest vdd ramp allowed (1 ms).
 
@@ -183,7 +185,11 @@ failed range check, or start conditions that do not come within 8192 clocks rais
 with the sink parked until rst_n. Once calibrated, the trim is held until rst_n. A loss of
 bias_ok or vdd_ok parks the sink and drops cal_done, and the sink resumes at the held trim
 after both have been back for 20 clocks and run_ok is seen. head_ok is ignored after
-success, so calref may be withdrawn.
+success, so calref may be withdrawn. A park cuts the running phase: the sink stays off and
+cal_done low until code has also been back at 0, so it never rejoins a phase part-way.
+Between phases the controller drops run two to three clocks after code reaches 0, which
+parks the cascode so that the off units' leakage does not reach out, and any nonzero code
+raises run again at once.
 
 ## Ports
 
