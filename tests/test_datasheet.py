@@ -70,7 +70,7 @@ def test_known_answer(tmp_path):
     assert status == 0
     assert readme_row(readme, "output_resistance") == [
         "output_resistance", "≥ 5 Mohm", "29.3", "27.7 (worst of 3)", "ff_hot",
-        "schematic, unit_array extracted", "met"]
+        "schematic, unit_array, cascode extracted", "met"]
     assert readme_row(readme, "quiescent")[2:4] == ["164", "164"]
     assert readme_row(readme, "dnl")[2:5] == ["0.085 (worst of 2)", "0.088 (worst of 4)", "ss_cold sample 1"]
     assert readme_row(readme, "logic_bench")[5] == "RTL in Icarus"
@@ -193,7 +193,7 @@ def test_whole_run_with_reports(tmp_path):
     text = readme.read_text()
     assert "`signoff run signoff/joitrim.toml` at commit abc1234, verdict OPEN" in " ".join(text.split())
     assert status_line(readme, "DRC")[2] == "pass (unit_array: no violation)"
-    assert status_line(readme, "layout")[2].startswith("drawn: unit_array (5350 um2)")
+    assert status_line(readme, "layout")[2].startswith("drawn: unit_array, cascode (5350 um2)")
     faults = status_line(readme, "faults")[2]
     assert "startup_gate (signoff/joitrim.toml) fail (open: tool: no figure is counted as a crash)" in faults
     assert "unit_moved (signoff/unit_array.toml) pass" in faults
