@@ -333,3 +333,37 @@ Flow run time
 The controller is about 470 instances, yet detailed routing took most of the flow's 6
 minutes at 30% utilisation (runs of flow/run_flow.py). At 50% it took 128 s in place of
 216 s and the whole flow about 5 minutes, with the same slack and no violations.
+
+Loop bench phase test at 1 kHz
+------------------------------
+The first sentinel for unregulated codes also asked for the loop's phase at 1 kHz to lie
+within 90 degrees of zero, as a check of negative feedback. At tt it flagged 58 of the 63
+codes, because the phase there is already -90 to -163 degrees (the dominant pole at the
+cascode gate sits below 1 kHz, and at code 63 a second pole follows it). The sign test was
+dropped. A swapped feedback sign latches the amplifier at a rail, which the 40 dB gain test
+and the 0 dB crossing test catch.
+
+Positive-feedback fault never converged
+---------------------------------------
+The first planted fault for the loop bench swapped the amplifier's inputs. ngspice then
+spent over eight minutes in gmin stepping at the trim search's operating points at tt
+without finishing, which in a fault run is a time-out and not a catch. An unbiased
+amplifier (its bias input on a net of its own) stalled the same way. The planted fault is
+now a limiter bias ten times too weak, which converges in the normal time and leaves codes
+32 to 63 unregulated at tt.
+
+Two clocks a decision were too few for the search
+-------------------------------------------------
+The first cut of the faster calibration held every trial for one clock. The calibration
+step bench showed the range check's trials landing 10 mV clear of calref within 0.19 us,
+but the search's 0 to 32 step needs 0.85 us at tt and 1.05 us at ss_cold to settle to a
+tenth of a tap, because Vref settles through the switch tree into its 2 pF. Range-check
+trials now keep one clock of hold and search trials three, which still gives 46 clocks in
+all.
+
+Control vectors written with the wrong scale
+--------------------------------------------
+The calibration step bench first collected its five DC targets with ``compose`` after the
+last ``op`` and wrote them with ``wrdata``, which wrote one row, because ``wrdata`` follows
+the scale of the current plot and an ``op`` plot has one point. Each target is now its own
+scalar, and ``wrdata`` writes the five of them as pairs on one row.

@@ -20,6 +20,6 @@ datasheet: rtl layout
 	$(SIGNOFF) sim review/datasheet.toml output_curve --corner tt --out $(DATASHEET_DIR)/output_curve
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_DIR) --out doc/plots --commit $(COMMIT)
 
-# from the values of whole runs of signoff/joitrim.toml and signoff/unit_array.toml in build/signoff
+# from the values of whole runs of every configuration in signoff/, in build/signoff
 datasheet-tables:
 	$(PYTHON) scripts/datasheet.py --commit $(COMMIT)

@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
 
+BLOCK = "signoff/unit_array.toml"
+
 README = """# Joitrim
 
 ## Results
@@ -33,14 +35,14 @@ def generate(tmp_path, values, array="array.csv", named=True, extra=()):
     readme = tmp_path / "README.md"
     readme.write_text(README)
     tables = tmp_path / "tables.rst"
-    names = ["--run", "test values", "--array-run", "test array values"] if named else []
+    names = ["--run", "test values", "--block-run", f"{BLOCK}=test array values"] if named else []
     status = datasheet.main(names + list(extra) + [
         "--commit", "abc1234",
         "--values", str(values),
-        "--array-values", str(array),
+        "--block", BLOCK,
+        "--block-values", f"{BLOCK}={array}",
         "--limits", "signoff/joitrim.limits.toml",
         "--config", "signoff/joitrim.toml",
-        "--array-config", "signoff/unit_array.toml",
         "--pending", str(CASES / "pending"),
         "--tables", str(tables),
         "--noise", str(tmp_path / "noise.rst"),
@@ -128,10 +130,11 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("# Joitrim\n")
     status = datasheet.main([
         "--run", "test values",
-        "--array-run", "test array values",
+        "--block", BLOCK,
+        "--block-run", f"{BLOCK}=test array values",
         "--commit", "abc1234",
         "--values", str(CASES / "known.csv"),
-        "--array-values", str(CASES / "array.csv"),
+        "--block-values", f"{BLOCK}={CASES / 'array.csv'}",
         "--tables", str(tmp_path / "tables.rst"),
         "--noise", str(tmp_path / "noise.rst"),
         "--readme", str(readme),
@@ -193,7 +196,7 @@ def test_whole_run_with_reports(tmp_path):
     text = readme.read_text()
     assert "`signoff run signoff/joitrim.toml` at commit abc1234, verdict OPEN" in " ".join(text.split())
     assert status_line(readme, "DRC")[2] == "pass (unit_array: no violation)"
-    assert status_line(readme, "layout")[2].startswith("drawn: unit_array, cascode (5350 um2)")
+    assert status_line(readme, "layout")[2].startswith("drawn: unit_array (5350 um2)")
     faults = status_line(readme, "faults")[2]
     assert "startup_gate (signoff/joitrim.toml) fail (open: tool: no figure is counted as a crash)" in faults
     assert "unit_moved (signoff/unit_array.toml) pass" in faults
@@ -201,8 +204,19 @@ def test_whole_run_with_reports(tmp_path):
 
 
 def test_each_run_names_its_commit(tmp_path):
-    status, tables, _ = generate(tmp_path, "known.csv", extra=["--array-commit", "def5678"])
+    status, tables, _ = generate(tmp_path, "known.csv", extra=["--block-commit", "def5678"])
     assert status == 0
     text = " ".join(tables.read_text().split())
     assert "``test values`` at commit abc1234" in text
     assert "``test array values`` at commit def5678" in text
+
+
+@pytest.mark.parametrize("pair", ["signoff/unit_array.toml", "=array.csv", "signoff/unit_array.toml="])
+def test_garbled_block_values_fail(tmp_path, pair):
+    status, _, _ = generate(tmp_path, "known.csv", extra=["--block-values", pair])
+    assert status != 0
+
+
+def test_values_for_an_unlisted_block_fail(tmp_path):
+    status, _, _ = generate(tmp_path, "known.csv", extra=["--block-values", "signoff/no_such_block.toml=x.csv"])
+    assert status != 0

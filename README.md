@@ -230,9 +230,10 @@ make datasheet-tables COMMIT=abc1234  # the datasheet's tables and the README's 
 ```
 
 `make datasheet-tables` runs `scripts/datasheet.py`, which reads
-`build/signoff/joitrim/spec/values.csv` and `build/signoff/unit_array/spec/values.csv`, and
-each run's `report.json` where there is one. It belongs after a whole `signoff run` of both
-configurations, and COMMIT names the commit that the runs were made from. A missing or
+`build/signoff/NAME/spec/values.csv` of `signoff/joitrim.toml` and of every drawn block's
+configuration, and each run's `report.json` where there is one. It belongs after a whole
+`signoff run` of every configuration, and COMMIT names the commit that the runs were made
+from. A missing or
 garbled values file, or a value whose unit differs from its row's, stops it with an
 error. `--values` and `--run` let it read another run, such as a `signoff sim` of some
 benches, whose name then appears in every generated table.
