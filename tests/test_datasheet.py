@@ -1,5 +1,6 @@
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -49,6 +50,12 @@ def generate(tmp_path, values, array="array.csv", named=True, extra=()):
     return status, tables, readme
 
 
+def drawn():
+    """The blocks that the project's configuration simulates extracted."""
+    with open(ROOT / "signoff/joitrim.toml", "rb") as file:
+        return ", ".join(datasheet.extracted_cells(tomllib.load(file)))
+
+
 def table_row(text, name):
     for line in text.splitlines():
         if line.startswith(f"| {name} |"):
@@ -70,7 +77,7 @@ def test_known_answer(tmp_path):
     assert status == 0
     assert readme_row(readme, "output_resistance") == [
         "output_resistance", "≥ 5 Mohm", "29.3", "27.7 (worst of 3)", "ff_hot",
-        "schematic, unit_array extracted", "met"]
+        f"schematic, {drawn()} extracted", "met"]
     assert readme_row(readme, "quiescent")[2:4] == ["164", "164"]
     assert readme_row(readme, "dnl")[2:5] == ["0.085 (worst of 2)", "0.088 (worst of 4)", "ss_cold sample 1"]
     assert readme_row(readme, "logic_bench")[5] == "RTL in Icarus"
@@ -193,7 +200,7 @@ def test_whole_run_with_reports(tmp_path):
     text = readme.read_text()
     assert "`signoff run signoff/joitrim.toml` at commit abc1234, verdict OPEN" in " ".join(text.split())
     assert status_line(readme, "DRC")[2] == "pass (unit_array: no violation)"
-    assert status_line(readme, "layout")[2].startswith("drawn: unit_array (5350 um2)")
+    assert status_line(readme, "layout")[2].startswith(f"drawn: {drawn()} (5350 um2)")
     faults = status_line(readme, "faults")[2]
     assert "startup_gate (signoff/joitrim.toml) fail (open: tool: no figure is counted as a crash)" in faults
     assert "unit_moved (signoff/unit_array.toml) pass" in faults
