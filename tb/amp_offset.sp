@@ -6,10 +6,10 @@ iref vddh nref 5u
 xmref nref nref 0 0 sg13_hv_nmos w=4u l=2u
 xmbias ibias nref 0 0 sg13_hv_nmos w=4u l=2u
 
-* inp at Vref. The loop holds out one cascode Vgs above the sense line (about 1.1 V at 1 mA),
-* so the feedback to inn drops 0.9 V.
+* inp at Vref. The loop holds out one cascode Vgs above the sense line (1.02 V at 1 mA and
+* tt), so the feedback to inn drops 0.82 V.
 vinp inp 0 0.2
-vshift out inn 0.9
+vshift out inn 0.82
 cload out 0 0.5p
 
 xdut inp inn out ibias vddh 0 reg_amp
