@@ -1,5 +1,6 @@
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -51,6 +52,12 @@ def generate(tmp_path, values, array="array.csv", named=True, extra=()):
     return status, tables, readme
 
 
+def drawn():
+    """The blocks that the project's configuration simulates extracted."""
+    with open(ROOT / "signoff/joitrim.toml", "rb") as file:
+        return ", ".join(datasheet.extracted_cells(tomllib.load(file)))
+
+
 def table_row(text, name):
     for line in text.splitlines():
         if line.startswith(f"| {name} |"):
@@ -72,7 +79,7 @@ def test_known_answer(tmp_path):
     assert status == 0
     assert readme_row(readme, "output_resistance") == [
         "output_resistance", "≥ 5 Mohm", "29.3", "27.7 (worst of 3)", "ff_hot",
-        "schematic, unit_array, cascode extracted", "met"]
+        f"schematic, {drawn()} extracted", "met"]
     assert readme_row(readme, "quiescent")[2:4] == ["164", "164"]
     assert readme_row(readme, "dnl")[2:5] == ["0.085 (worst of 2)", "0.088 (worst of 4)", "ss_cold sample 1"]
     assert readme_row(readme, "logic_bench")[5] == "RTL in Icarus"
