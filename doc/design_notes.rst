@@ -367,3 +367,34 @@ The calibration step bench first collected its five DC targets with ``compose`` 
 last ``op`` and wrote them with ``wrdata``, which wrote one row, because ``wrdata`` follows
 the scale of the current plot and an ``op`` plot has one point. Each target is now its own
 scalar, and ``wrdata`` writes the five of them as pairs on one row.
+
+Cascode tie corners failed DRC
+------------------------------
+The first cascode drawing failed Cnt.b, because the contacts of the left substrate tie
+overlapped those of the bottom tie at the corner. Starting the strip's contacts 0.6 um
+inside the bars fixed that, and then M1.a and Act.b failed where the tie strip stopped
+short of the bars and left a narrow overhang and a notch. The strip now runs the full
+height, and the bars start 0.3 um left of its centre.
+
+Amplifier dummies counted as devices in LVS
+-------------------------------------------
+The first amplifier drawing put dummies at the drain ends of its ABBA islands, with source
+and drain on the signal net and the gate on the rail. LVS drops only dummies whose source,
+drain and gate are all one net, so they showed as extra devices. A dummy now shares a
+strip only with the rail, islands that end on a drain get separate one-finger dummies on
+the rail 0.3 um away, and the folding sinks are two-finger units with their sources at the
+ends, which also keeps dummy capacitance off the folding nodes.
+
+Via arrays at the amplifier's MIM
+---------------------------------
+Via arrays larger than 3 by 3 need 0.29 um spacing (V1.b1, Vn.b1), which the first straps
+to the compensation MIM did not have, and the out trunk on Metal3 did not cover the whole
+Via3 array of its strap (V3.c1). The arrays are now spaced 0.3 um, and the trunk spans both
+ends of each strap.
+
+Amplifier offset bench at the wrong operating point
+---------------------------------------------------
+The offset bench closes the amplifier through a level shift that stands for the cascode's
+gate-source voltage, first guessed at 0.9 V. The loop at tt gives the cascode gate 1.018 V
+at 1 mA with X at 0.194 V, so the shift is now 0.82 V. The offset moved by less than
+0.01 mV.

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 the plan (rows R), and again later from a reading of the plan alone (rows S). The first cut
 was then read as a whole, netlists, benches, controller and sign-off run (rows D), and the
 changed calibration sequence that answers D1 and D2 got one fresh reading of its own (rows
-E). Each finding below is a failing case worked by hand, with no simulation. The fix is in
+E). The whole circuit as built, with every row of the specification met, was read once more
+and cross-checked against runs (rows F). Each finding below is a failing case worked by hand, with no simulation. The fix is in
 the plan or the circuit, and the last column names the run that covers it, or says plainly
 that it is not built yet. Figures come from simulations with the unit array drawn and
 extracted and the other blocks as schematics, unless a row says otherwise.
@@ -79,7 +80,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - With vdd up first and a slow vddh ramp, a released reset lets the SAR run before
        vddh is up, so cmp is constant and cal_done rises with a trim at an end.
      - The controller waits until ``bias_ok``, the calref headroom and vdd-good have held
-       together for 40 cycles, and a range check then comes ahead of the search (see E4).
+       together for the settle count (40 cycles at first, 8 since F7), and a range check
+       then comes ahead of the search (see E4).
      - The controller testbench (stuck comparators give ``cal_fail``, never cal_done). The
        sink variants with both rail orders and vddh ramps of 1 us and 1 ms are the
        ``make review-ramps`` target, with results recorded below.
@@ -125,8 +127,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - The range check of E4 makes every result from 0 to 62 genuine, the search runs at
        most twice, and a failure raises the new output ``cal_fail`` with the sink parked
        until rst_n.
-     - Controller testbench cases D2, comparator stuck at 0 and at 1: cal_fail after 49 and
-       53 clocks, with 4 and 8 clocks at code 63.
+     - Controller testbench cases D2, comparator stuck at 0 and at 1: cal_fail after 17 and
+       19 clocks, with 2 and 4 clocks at code 63.
    * - D3
      - major
      - The start-up bench judged settling against its own last sample, so a core that never
@@ -137,10 +139,9 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        mean.
      - The planted fault ``tests/faults/startup_gate.patch`` (the start-up device's gate on
        na) runs in every CI run. The bench refuses all six start-up runs (0 uA at five,
-       114 uA at ff_hot with the 1 ms ramp), so ``bias_startup`` gives no figure, but the
-       sign-off tool counts a run with no figure as a crash rather than a caught fault, and
-       the item stays in ``signoff/pending`` with that reason. ``tests/test_bias.py`` tests
-       the refusal of a dead core and of a core at twice its current.
+       114 uA at ff_hot with the 1 ms ramp), and since F6 the fault fails the row
+       ``bias_point`` with those figures. ``tests/test_bias.py`` tests the refusal of a dead
+       core and of a core at twice its current.
    * - E1
      - critical
      - vddh up, vdd ramped over 1 ms and rst_n released at vdd = 0.85 V: bias_ok reads high
@@ -162,8 +163,9 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        bias_ok returned, while the bias could still be 50% low.
      - cal_done falls at a park and rises again only after bias_ok and vdd_ok have been
        high for 20 clocks and run_ok is back.
-     - Controller testbench case E2. The dip bench (row ``dip_ready``: the current from 2 us
-       after cal_done rises again, against its value before the sag).
+     - Controller testbench case E2. The dip bench (row ``dip_ready``: since F3 cal_done rises
+       again only after phase 1, so the row holds the current in phase 2, after its first
+       2 us, against its value before the sag).
    * - E3
      - critical
      - A 3 us headroom loss across the first decision at a low-trim corner kept the MSB and
@@ -180,7 +182,7 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        0) comes first and raises cal_fail at once, and the wait for the start conditions
        times out into cal_fail, first after 4096 clocks and now after 8192, which leaves
        room for the 1024-clock wait of a late vdd.
-     - Controller testbench cases E4: 4 clocks at code 63, then cal_fail; with head_ok low,
+     - Controller testbench cases E4: 2 clocks at code 63, then cal_fail; with head_ok low,
        cal_fail 8194 clocks after the pulse and no clock at code 63.
    * - E5
      - major
@@ -188,8 +190,93 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        counted from its own start.
      - No result is discarded with supplies in range, and calibration time is counted from
        the release of rst_n.
-     - Controller testbench case E5 (82 clocks from the release for every target 0 to 62)
-       and the sink's ``calibration_time`` row at every corner.
+     - Controller testbench case E5 (46 clocks from the release for every target 0 to 62,
+       82 before F7) and the sink's ``calibration_time`` row at every corner.
+   * - F1
+     - major
+     - The loop bench kept the previous code's figure when a code's loop gain never crossed
+       0 dB, so a code that had lost regulation was skipped, and a bench where every code
+       failed would have printed 180 degrees.
+     - Each code starts from 0 degrees. A code with under 40 dB of loop gain at 1 kHz or no
+       0 dB crossing keeps 0 degrees, so it fails ``phase_margin`` with that figure, and the
+       bench prints the code and the count of such codes (``unregulated_codes``).
+     - Row ``phase_margin`` at every corner (70.7 degrees at tt, no unregulated code). The
+       planted fault ``tests/faults/limiter_bias_low.patch`` (the cascode gate limiter's
+       bias ten times too weak) leaves codes 32 to 63 unregulated at tt and must fail
+       ``spec:phase_margin``, in every CI run.
+   * - F2
+     - major
+     - The step bench measured settling against its own last sample, and started from an
+       operating point at code 0 rather than from the state a phase starts from.
+     - The final value is the DC current at code 63 and the same trim with out held where
+       the electrode left it at the end of the run, refused outside +-2.5% of 1.000 mA.
+       Settling is to 1% of it, and a run still outside 1% in its last 2 us counts as not
+       settled (its whole length is printed, a lower bound). The step starts 3 us after a
+       63 to 0 step, with run dropped 2.5 us after that step, as the controller's idle park
+       does (F4).
+     - Row ``settling`` at every corner (0.51 us at tt from the parked state, against
+       0.27 us from the old start). ``tests/test_measure.py`` tests the tail check (a 2%
+       tail on 50 us is not settled) and the final-value window. FAULT_F2
+   * - F3
+     - major, safety
+     - After a park in the middle of a phase the controller rejoined the running phase with
+       cal_done high, so one supply event left about 28 nC of net charge on the electrode.
+     - A park cuts the phase. The sink stays off and cal_done low until code has been seen
+       at 0, and only then resumes at the held trim. The datasheet says that a phase during
+       which cal_done falls is cut at that moment.
+     - Controller testbench case F3 (5-clock bias loss with code held at 63: no clock at a
+       nonzero code_dac and none with cal_done high in the 100 clocks after the bias
+       returns, then cal_done 3 clocks after code 0), and cases D1 and E2 with the code
+       held. The dip bench at tt (row ``dip_cut``: the current from a clock after cal_done
+       falls to the end of phase 1, at most 1% of full scale): 0.44% (4.4 uA), with cal_done back 62.5 us after the sag, after phase 1 has ended, and phase 2 within -1.00%.
+   * - F4
+     - minor
+     - Idle current at code 0 with run high was in no row. Once X has leaked back to Vref
+       the loop feeds the off units' leakage through the cascode, up to about 0.2 uA at
+       ff_hot.
+     - Between phases the controller drops run two to three clocks after code reaches 0,
+       which pulls the cascode gate and X low, and any nonzero code raises run in the same
+       instant as it reaches the DAC (a combinational path from code to run).
+     - Row ``idle_current`` (idle bench: out at 2.0 V, mean of 20 to 40 us after a
+       full-scale phase, at most 25 nA) at every corner: 0.013 nA at tt, 3.19 nA at ff_hot
+       and -0.0009 nA at ss_cold. Controller testbench case F4. The step of F2 and both
+       phases of the sink bench start from this parked state.
+   * - F5
+     - minor
+     - At the start of phase 2 out is at vddh + 1.0 V, 4.6 V at vddh 3.6 V, across the
+       guard's drain-to-bulk junction, which no row checked.
+     - The datasheet's absolute maximum ratings give that junction 12 V, the hv nMOS
+       junction breakdown BVNPWhv of the SG13G2 Process Specification (section HV-NMOS,
+       a target with no minimum), because the model card's SOA values are warning levels.
+       At 4.6 V out's range need not be narrowed.
+     - Row ``reversal_junction`` (reversal bench at ff_hot, highest V(out) against vss):
+       4.60 V.
+   * - F6
+     - major
+     - The start-up fault's pending row blamed the sign-off tool, but the tool counts a run
+       with no figure as a crash, as documented, and the start-up bench printed nothing when
+       it refused a run.
+     - The start-up bench prints the bias operating point (mean of the last 5 us) in every
+       run, before it judges the run, and the new row ``bias_point`` holds it to 16 to
+       34 uA at every corner and both ramps. The fault names that row, and the pending row
+       is gone.
+     - The planted fault ``tests/faults/startup_gate.patch`` fails ``spec:bias_point`` in
+       every CI run (0 uA at five runs and 114 uA at ff_hot with the 1 ms ramp, from a
+       scratch configuration with the start-up rows alone). Without the fault the point is
+       22.99 to 26.06 uA.
+   * - F7
+     - margin
+     - Calibration took 81.5 of the 100 us allowed, with the settle count of 40 clocks and
+       4 clocks a decision set by estimate.
+     - The counts now come from measured settling with a margin of at least two. The
+       range check holds each trial for one clock (sense lands 10 mV clear of calref within
+       0.19 us), the search for three (a trial settles to a tenth of a tap within 1.05 us),
+       and the settle count is 8 clocks (the bias and Vref reach 0.1% within 2.43 us of
+       bias_ok). Calibration takes 46 clocks from the release of rst_n.
+     - Rows ``range_settle``, ``trial_settle`` (calstep bench) and ``ready_settle``
+       (start-up bench) at every corner, controller testbench case E5 (46 clocks for every
+       target 0 to 62), and row ``calibration_time``: 45.5 us at tt (sink bench, ``signoff sim`` at tt), against 81.5 us before. The crossings have not
+       been run with the new counts.
 
 Recorded runs
 -------------

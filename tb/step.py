@@ -22,8 +22,19 @@ def main():
         if len(final_rows) != 1:
             raise MeasurementError(f"step_final.txt: expected one value, got {len(final_rows)}")
         final = final_rows[0][1]
-        print(f"final_error_pct = {(final / FULL_SCALE - 1) * 100:.4f}")
+    except MeasurementError as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+
+    # The final value is printed before it is judged, so a step to a wrong current gives the
+    # step_final row a figure even though the settling time is refused.
+    print(f"final_error_pct = {(final / FULL_SCALE - 1) * 100:.4f}")
+    try:
         check_final(final, FULL_SCALE, FINAL_WINDOW)
+    except MeasurementError as error:
+        print(f"step: run refused, no settling time: {error}", file=sys.stderr)
+        return 0
+    try:
         rows = read_columns(folder / "step.txt", 2)
         settle, settled = step_settle([row[0] for row in rows], [row[1] for row in rows],
                                       STEP_TIME, final, TOLERANCE, TAIL)
