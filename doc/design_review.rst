@@ -216,7 +216,16 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        does (F4).
      - Row ``settling`` at every corner (0.51 us at tt from the parked state, against
        0.27 us from the old start). ``tests/test_measure.py`` tests the tail check (a 2%
-       tail on 50 us is not settled) and the final-value window. FAULT_F2
+       tail on 50 us is not settled) and the final-value window, and the new row ``step_final`` holds the final value
+       itself, so a step to a wrong current fails with a figure. The planted fault
+       ``tests/faults/cascode_gate_load.patch`` (the cascode gate's wire load entered as
+       100 pF) leaves the current 2% short 9.9 us after the step at tt, which the bench
+       reports as not settled (10 us, a lower bound), in every CI run. Single slips tried
+       first left the step within 2 us: a ten times weaker amplifier bias (1.43 us at
+       ss_cold), switch-tree devices ten times longer (0.90 us at tt), and a weak level
+       shifter output (0.61 us at tt); the settling is dominated by Vref's recovery from the
+       kick that the amplifier's input pair gives it when X moves at the park and the step
+       (Vref 14% low 0.1 us after the park and 7.5% high 0.2 us after the step at tt).
    * - F3
      - major, safety
      - After a park in the middle of a phase the controller rejoined the running phase with
