@@ -291,17 +291,50 @@ Output current noise
 Layout and area
 ---------------
 
-The unit array is the one block drawn so far. It measures 61.0 by 87.7 um as drawn by
-``layout/unit_array.py``, and LVS in ``signoff run signoff/unit_array.toml`` reports
-5350 um2. The 63 units and the
-replica sit on an 8 by 8 common-centroid grid inside a ring of dummies, with per-bit row
-buses on Metal2 and per-net trunks on Metal3 that end in pins side by side at the bottom
-edge. Every bench of ``signoff/joitrim.toml`` simulates the array's extracted netlist. The
-other blocks are not drawn yet, so the area of the whole IP is not known, and their
-figures come from schematics with estimated wire loads.
+Four blocks of the analog core are drawn, each by a short script in ``layout/``, and every
+bench of ``signoff/joitrim.toml`` simulates their extracted netlists. The areas below are
+the ones that LVS reports in each block's own ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 14 42
+
+   * - block
+     - size
+     - area
+     - matching and straps
+   * - unit_array
+     - 61.0 by 87.7 um
+     - 5350 um2
+     - 63 units and the replica on an 8 by 8 common-centroid grid inside a ring of dummies
+   * - cascode
+     - 63.4 by 27.8 um
+     - 1763 um2
+     - guard and cascode as 20-finger hv devices; the 1 mA straps add 0.56 ohm on the out
+       side and 0.19 ohm on the X side
+   * - reg_amp
+     - 128.4 by 139.0 um
+     - 17842 um2
+     - input pair interdigitated finger by finger with dummies, mirror and folding sinks on
+       common centroids, 1.5 pF MIM over the sinks
+LADDER_TABLE
+
+The comparator, the bias generator, the level shifters and the code drivers are not drawn
+yet, so the area of the whole IP is not known, and their figures come from schematics with
+estimated wire loads, as do the routes between the drawn blocks.
 
 .. figure:: unit_array_layout.png
    :width: 60%
 
-   Unit array layout, drawn by ``layout/unit_array.py`` into ``build/gds/unit_array.gds``
-   and pictured by ``make layout-png``.
+   Unit array layout, drawn by ``layout/unit_array.py`` into ``build/gds/unit_array.gds``.
+
+.. figure:: cascode_layout.png
+   :width: 60%
+
+   Cascode layout, drawn by ``layout/cascode.py``.
+
+.. figure:: reg_amp_layout.png
+   :width: 60%
+
+   Regulation amplifier layout, drawn by ``layout/reg_amp.py``.
+LADDER_FIGURE
