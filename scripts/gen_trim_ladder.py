@@ -10,6 +10,13 @@ RATIO = SPAN ** (1 / (TAPS - 1))
 R_TOTAL = 140e3
 R_BOTTOM = R_TOTAL / SPAN
 WIDTH_UM = 1.0
+GRID_UM = 0.005
+
+# The bottom resistor is split into equal segments of about the string's mean segment, so
+# its heads take the same share of it as the string's heads take of the string. The layout
+# lays half of them in a row above the string and half below, so a gradient across the
+# string and the spread of the head resistance cancel in the tap fractions to first order.
+BOTTOM_SEGMENTS = 48
 
 # rppd at w = 1 um, typical sheet: R = 256.9 ohm/um * l + 70 ohm of heads (fitted in ngspice)
 OHM_PER_UM = 256.9
@@ -17,7 +24,20 @@ HEADS_OHM = 70.0
 
 
 def length_um(ohms):
-    return (ohms - HEADS_OHM) / OHM_PER_UM
+    """Drawn length on the kit's grid, so the netlist holds exactly what the layout draws."""
+    return round((ohms - HEADS_OHM) / OHM_PER_UM / GRID_UM) * GRID_UM
+
+
+def segment_ohms(k):
+    return R_BOTTOM * RATIO ** k * (RATIO - 1)
+
+
+def segment_length_um(k):
+    return length_um(segment_ohms(k))
+
+
+def bottom_length_um():
+    return length_um(R_BOTTOM / BOTTOM_SEGMENTS)
 
 
 def main():
@@ -39,16 +59,24 @@ def main():
 
     lines += [
         "",
+        f"* bottom resistor, {R_BOTTOM / 1e3:.2f} kohm in {BOTTOM_SEGMENTS} equal segments, "
+        "tap 0 at 0.6/1.4 of node T",
+    ]
+    for k in range(BOTTOM_SEGMENTS):
+        lower = "vss" if k == 0 else f"b{k}"
+        upper = "tap0" if k == BOTTOM_SEGMENTS - 1 else f"b{k + 1}"
+        lines.append(f"xrb{k} {upper} {lower} vss rppd w={WIDTH_UM}u l={bottom_length_um():.3f}u b=0")
+
+    lines += [
+        "",
         f"* string: {TAPS - 1} segments of ratio {RATIO:.5f} over the bottom resistor, "
         f"{R_TOTAL / 1e3:.0f} kohm in all so it takes under 10% of I_0",
-        f"xrb tap0 vss vss rppd w={WIDTH_UM}u l={length_um(R_BOTTOM):.3f}u b=0 "
-        f"$ {R_BOTTOM / 1e3:.2f} kohm, tap 0 at 0.6/1.4 of node T",
     ]
     for k in range(TAPS - 1):
-        ohms = R_BOTTOM * RATIO ** k * (RATIO - 1)
         upper = "t" if k == TAPS - 2 else f"tap{k + 1}"
         lines.append(
-            f"xrs{k} {upper} tap{k} vss rppd w={WIDTH_UM}u l={length_um(ohms):.3f}u b=0 $ {ohms:.0f} ohm"
+            f"xrs{k} {upper} tap{k} vss rppd w={WIDTH_UM}u l={segment_length_um(k):.3f}u b=0"
+            f" $ {segment_ohms(k):.0f} ohm"
         )
 
     lines += [

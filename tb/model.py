@@ -207,7 +207,9 @@ set appendwrite
         unit_model, unit_size = extract.device(ROOT / "ip/unit_array.spice", "xu0_1")
         mirror_model, mirror_size = extract.device(ROOT / "ip/bias_gen.spice", "xmp3")
         segment_model, segment_size = extract.device(ROOT / "ip/trim_ladder.spice", "xrs0")
-        bottom_model, bottom_size = extract.device(ROOT / "ip/trim_ladder.spice", "xrb")
+        bottom_model, bottom_size = extract.device(ROOT / "ip/trim_ladder.spice", "xrb0")
+        bottom_count = sum(1 for line in (ROOT / "ip/trim_ladder.spice").read_text().splitlines()
+                           if re.match(r"xrb\d+\s", line))
         pair_model, pair_size = extract.device(ROOT / "ip/cal_comp.spice", "xinp")
         devices, vectors = [], {"unit": [], "mirror": [], "segment": [], "bottom": [], "pair": []}
         for k in range(SAMPLES):
@@ -255,7 +257,8 @@ op
             # a mirror ratio differs by two devices' errors
             "mirror": 2**0.5 * extract.relative_sigma(values["mirror"]),
             "segment": extract.relative_sigma(values["segment"]),
-            "bottom": extract.relative_sigma(values["bottom"]),
+            # the bottom resistor is that many equal segments in series
+            "bottom": extract.relative_sigma(values["bottom"]) / bottom_count**0.5,
             # input pair only; the latch's share is divided by the pair's gain
             "comparator": 2**0.5 * extract.sigma(values["pair"]),
         }
