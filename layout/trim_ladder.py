@@ -1,0 +1,512 @@
+#!/usr/bin/env python3
+"""Draws the trim ladder into build/gds/trim_ladder.gds."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from gen_trim_ladder import BOTTOM_SEGMENTS, TAPS, WIDTH_UM, bottom_length_um, segment_length_um  # noqa: E402
+
+# GDS layers of the kit's sg13g2.lyp
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICK_OXIDE, EXTBLOCK = 1, 5, 6, 14, 31, 44, 111
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 8, 19, 10, 29, 30, 49, 50, 66, 67
+TOP_VIA1, TOP_METAL1 = 125, 126
+PIN, TEXT = 2, 25
+GRID = 0.005
+
+# rppd PCell at w = 1 um, body from (0, 0) to (1, l)
+HEAD_M1 = (0.13, 0.43)
+HEAD_X = (0.02, 0.98)
+OUTLINE = 0.61
+
+# string columns and the two bottom-resistor rows
+PITCH = 1.4
+ROW_PITCH = 3.68
+ROW_GAP = 1.2
+CENTRE_X = (TAPS - 2) / 2 * PITCH + WIDTH_UM / 2
+
+# switch tree rows, relative to each device's origin
+ROW_STEP = 4.6
+ON_Y, SEL_Y = -1.45, -2.05
+JOIN_Y = (-2.75, -2.45)
+OUT_VIA_Y = -2.60
+SOURCE_VIA_Y = 0.80
+STRIP_Y = (-3.45, -3.15)
+SOURCE_TO_DRAIN = 0.88
+
+# side rails
+LEFT_VSS = (-5.0, -4.0)
+RIGHT_VSS = (92.0, 93.0)
+VDD_RAIL = (-12.5, -11.5)
+BUFFER_X = -9.6
+BUFFER_STEP = 1.6
+PIN_X = -13.5
+
+# hv clamp and Vref MIM
+CLAMP_X, CLAMP_Y = 95.0, 0.0
+CAP_X, CAP_Y = 95.5, -38.7
+CAP_SIDE = 36.5
+VREF_PAD = (100.0, -41.6, 102.0, -39.6)
+
+VIA_SIZE, VIA_SPACE = 0.19, 0.22
+TOP_VIA_SIZE, TOP_VIA_SPACE = 0.42, 0.42
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def floor_grid(value):
+    return round(math.floor(value / GRID + 1e-9) * GRID, 4)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, layer, x, y):
+        self.square(layer, x, y, VIA_SIZE)
+
+    def via_array(self, layer, x0, y0, x1, y1, size=VIA_SIZE, space=VIA_SPACE, margin=0.05):
+        # at most three a side, so the wider spacing of larger arrays never applies
+        def fit(a, b):
+            count = min(3, max(1, int((b - a - 2 * margin + space) // (size + space))))
+            start = (a + b - count * size - (count - 1) * space + size) / 2
+            return [start + i * (size + space) for i in range(count)]
+        for x in fit(x0, x1):
+            for y in fit(y0, y1):
+                self.square(layer, x, y, size)
+
+    def contacts(self, x0, x1, y):
+        for k in range(int((x1 - x0 - 0.16) // 0.5) + 1):
+            self.square(CONT, x0 + 0.08 + k * 0.5, y, 0.16)
+
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.rect(layer, x0, y0, x1, y1, PIN)
+        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=TEXT))
+
+
+# kit PCells, one call a size, cached under build/
+
+def device_requests():
+    lengths = sorted({round(segment_length_um(k), 3) for k in range(TAPS - 1)} | {round(bottom_length_um(), 3)})
+    requests = {f"rppd_{length:.3f}".replace(".", "p"): ("rppd", {"w": f"{WIDTH_UM}u", "l": f"{length:.3f}u", "b": "0"})
+                for length in lengths}
+    requests.update({
+        # switch, l = 0.5 um to keep the off leakage low at ff_hot
+        "switch": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "0.5u", "ng": "1"}),
+        # buffer pair at minimum length, the tree's gates being their only load
+        "buffer_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "ng": "1"}),
+        "buffer_p": ("pmos", {"model": "sg13_lv_pmos", "w": "0.6u", "l": "0.13u", "ng": "1"}),
+        # node T clamp, 0.75 V at I_0 with little leakage at 0.3 V
+        "clamp": ("nmosHV", {"model": "sg13_hv_nmos", "w": "40u", "l": "1u", "ng": "4"}),
+        # Vref filter, 2 pF at 1.5 fF/um2 and inside rule MIM.g
+        "filter": ("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}),
+    })
+    return requests
+
+
+def pcells(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    requests = device_requests()
+
+    # a cached file is named by its parameters, so a changed size is drawn again
+    paths = {name: folder / f"{name}_{hashlib.sha1(json.dumps(request).encode()).hexdigest()[:10]}.gds"
+             for name, request in requests.items()}
+    missing = [{"path": str(paths[name]), "name": name, "pcell": pcell, "params": params}
+               for name, (pcell, params) in requests.items() if not paths[name].is_file()]
+    if missing:
+        python = os.environ.get("PYTHON_EXE")
+        if not python:
+            raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
+        listing = folder / "requests.json"
+        listing.write_text(json.dumps(missing, indent=1))
+        env = dict(os.environ, PYTHONPYCACHEPREFIX=str(folder.parent / "pycache"))
+        subprocess.run([python, str(Path(__file__).resolve().parent / "trim_ladder_pcell.py"), str(listing)],
+                       check=True, env=env)
+    devices = {}
+    for name in requests:
+        cells = [c for c in gdstk.read_gds(str(paths[name])).cells if c.name == name]
+        if len(cells) != 1:
+            raise SystemExit(f"{paths[name]}: no {name} cell")
+        device = cells[0]
+
+        # The PCell's own pin shapes and labels would become ports of the ladder.
+        device.filter([(layer, PIN) for layer in (METAL1, GATPOLY)], remove=True)
+        device.remove(*device.labels)
+        devices[name] = device
+    return devices
+
+
+def rppd_name(length):
+    return f"rppd_{round(length, 3):.3f}".replace(".", "p")
+
+
+# resistors: each with its nodes at the bottom and top heads
+
+def string_columns():
+    """The 63 segments as one run of columns, current turning at every head, with a dummy at each end."""
+    columns = []
+    for column in range(-1, TAPS):
+        if column in (-1, TAPS - 1):
+            length = segment_length_um(0 if column < 0 else TAPS - 2)
+            bottom = top = "vss"
+        else:
+            length = segment_length_um(column)
+            low = f"tap{column}"
+            high = "t" if column == TAPS - 2 else f"tap{column + 1}"
+            bottom, top = (low, high) if column % 2 == 0 else (high, low)
+        columns.append({"x": column * PITCH, "y": -floor_grid(length / 2), "l": round(length, 3),
+                        "bottom": bottom, "top": top, "row": "string"})
+    return columns
+
+
+def bottom_node(index):
+    if index == 0:
+        return "vss"
+    return "tap0" if index == BOTTOM_SEGMENTS else f"b{index}"
+
+
+def bottom_rows(string_half):
+    """Half of the bottom resistor in a row above the string and half below, centred on it.
+
+    The upper row runs from vss at its left end to the right, the lower row back to tap 0
+    under the string's first segment."""
+    length = round(bottom_length_um(), 3)
+    half = BOTTOM_SEGMENTS // 2
+    upper_y = string_half + ROW_GAP + OUTLINE
+    lower_y = -(string_half + ROW_GAP + OUTLINE + length)
+    rows = []
+    for position in range(-1, half + 1):
+        x = CENTRE_X + (position - (half - 1) / 2) * ROW_PITCH - WIDTH_UM / 2
+        dummy = position in (-1, half)
+        for name, y in (("upper", upper_y), ("lower", lower_y)):
+            if dummy:
+                bottom = top = "vss"
+            else:
+                segment = position if name == "upper" else BOTTOM_SEGMENTS - 1 - position
+                low, high = bottom_node(segment), bottom_node(segment + 1)
+                high_on_top = position % 2 == (1 if name == "upper" else 0)
+                bottom, top = (low, high) if high_on_top else (high, low)
+            rows.append({"x": snap(x), "y": snap(y), "l": length, "bottom": bottom, "top": top, "row": name})
+    return rows
+
+
+def head_band(resistor, side):
+    y = resistor["y"] if side == "bottom" else resistor["y"] + resistor["l"]
+    inner, outer = HEAD_M1
+    return (y - outer, y - inner) if side == "bottom" else (y + inner, y + outer)
+
+
+def joints(resistors):
+    """M1 straps between neighbours in a row that share a node at the same end."""
+    straps = []
+    for row in ("string", "upper", "lower"):
+        members = sorted((r for r in resistors if r["row"] == row), key=lambda r: r["x"])
+        for left, right in zip(members, members[1:]):
+            for side in ("bottom", "top"):
+                if left[side] == right[side] and left[side] != "vss":
+                    (a0, a1), (b0, b1) = head_band(left, side), head_band(right, side)
+                    straps.append({"net": left[side], "row": row, "side": side,
+                                   "x": (left["x"] + HEAD_X[1], right["x"] + HEAD_X[0]),
+                                   "y": (max(a0, b0), min(a1, b1))})
+    return straps
+
+
+def tap_x(k):
+    return round(k * PITCH - 0.2, 3)
+
+
+def tree_positions():
+    """Source x of every switch, level by level, and the x where each level's output leaves."""
+    levels = [[tap_x(k) for k in range(TAPS)]]
+    while len(levels[-1]) > 1:
+        below = levels[-1]
+        levels.append([round((below[2 * j] + below[2 * j + 1]) / 2 + SOURCE_TO_DRAIN, 3)
+                       for j in range(len(below) // 2)])
+    return levels
+
+
+def draw(devices):
+    drawing = Drawing("trim_ladder")
+    rect, via = drawing.rect, drawing.via
+
+    columns = string_columns()
+    string_half = max(max(c["y"] + c["l"], -c["y"]) for c in columns) + OUTLINE
+    rows = bottom_rows(string_half)
+    resistors = columns + rows
+    for resistor in resistors:
+        drawing.place(devices[rppd_name(resistor["l"])], resistor["x"], resistor["y"])
+
+    # The columns abut, so their implant and EXTBlock would leave slivers between them.
+    left, right = columns[0]["x"], columns[-1]["x"] + WIDTH_UM
+    for layer in (PSD, EXTBLOCK):
+        rect(layer, left - 0.2, -string_half, right + 0.2, string_half)
+
+    straps = joints(resistors)
+    for strap in straps:
+        rect(METAL1, strap["x"][0], strap["y"][0], strap["x"][1], strap["y"][1])
+
+    # dummies and the vss end of the upper row to the side rails
+    for resistor in resistors:
+        for side in ("bottom", "top"):
+            if resistor[side] != "vss":
+                continue
+            y0, y1 = head_band(resistor, side)
+            if resistor["x"] < CENTRE_X:
+                rect(METAL1, LEFT_VSS[1], y0, resistor["x"] + HEAD_X[1], y1)
+            else:
+                rect(METAL1, resistor["x"] + HEAD_X[0], y0, RIGHT_VSS[0], y1)
+
+    # tap lines down to the first switches, on Metal2
+    levels = tree_positions()
+    lower_bottom = min(r["y"] for r in rows) - OUTLINE
+    tree_y = [snap(lower_bottom - 0.6 - 0.95 - level * ROW_STEP) for level in range(len(levels))]
+    names = [f"tap{k}" for k in range(TAPS - 1)] + ["t"]
+    heads = {}
+    for column in columns:
+        for side in ("bottom", "top"):
+            heads.setdefault(column[side], []).append((column, side))
+    for k, net in enumerate(names):
+        x = tap_x(k)
+        strap = [s for s in straps if s["net"] == net and s["row"] == "string"]
+        if strap:
+            y = sum(strap[0]["y"]) / 2
+        else:
+            column, side = heads[net][0]
+            y = sum(head_band(column, side)) / 2
+            head_x = column["x"] + (0.2 if x < column["x"] else 0.7)
+            via(VIA1, head_x, y)
+            rect(METAL2, min(x, head_x) - 0.15, y - 0.15, max(x, head_x) + 0.15, y + 0.15)
+        if strap:
+            via(VIA1, x, y)
+        rect(METAL2, x - 0.15, tree_y[0] + SOURCE_VIA_Y - 0.145, x + 0.15, y + 0.15)
+
+    # tap 0 from the lower row's last segment to the string's first head
+    first = [c for c in columns if c["bottom"] == "tap0"][0]
+    end = [r for r in rows if r["row"] == "lower" and r["top"] == "tap0"][0]
+    head_y0, head_y1 = head_band(first, "bottom")
+    end_y0, end_y1 = head_band(end, "top")
+    rect(METAL1, first["x"] + 0.3, end_y0, first["x"] + 0.7, head_y1)
+    rect(METAL1, first["x"] + 0.3, end_y0, end["x"] + HEAD_X[1], end_y1)
+
+    # middle of the bottom resistor, from the upper row to the lower row on Metal3 over the string
+    middle = bottom_node(BOTTOM_SEGMENTS // 2)
+    ends = [r for r in rows if middle in (r["top"], r["bottom"])]
+    taps = [tap_x(k) for k in range(TAPS)]
+    points = []
+    for resistor in ends:
+        side = "top" if resistor["top"] == middle else "bottom"
+        y = sum(head_band(resistor, side)) / 2
+        lo, hi = resistor["x"] + HEAD_X[0] + 0.105, resistor["x"] + HEAD_X[1] - 0.105
+        x = snap(max((lo + i * (hi - lo) / 20 for i in range(21)), key=lambda v: min(abs(v - t) for t in taps)))
+        via(VIA1, x, y)
+        rect(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via(VIA2, x, y)
+        points.append((x, y))
+    (x0, y0), (x1, y1) = points
+    rect(METAL3, x0 - 0.2, min(y0, y1) - 0.2, x0 + 0.2, max(y0, y1) + 0.2)
+    rect(METAL3, min(x0, x1) - 0.2, y1 - 0.2, max(x0, x1) + 0.2, y1 + 0.2)
+
+    # switch tree and the buffers that drive it
+    switch = devices["switch"]
+    for level, sources in enumerate(levels[:-1]):
+        y = tree_y[level]
+        outputs = levels[level + 1]
+        for index, x_source in enumerate(sources):
+            x = x_source - 0.15
+            drawing.place(switch, x, y)
+            rect(METAL1, x + 0.04, y, x + 0.26, y + 0.95)
+            via(VIA1, x_source, y + SOURCE_VIA_Y)
+            rect(GATPOLY, x + 0.34, y - 0.60, x + 0.84, y)
+            rect(CONT, x + 0.51, y - 0.50, x + 0.67, y - 0.34)
+            rect(METAL1, x + 0.46, y - 0.92, x + 0.72, y - 0.29)
+            via(VIA1, x + 0.59, y - 0.77)
+            bus = ON_Y if index % 2 == 0 else SEL_Y
+            rect(METAL2, x + 0.49, y + bus - 0.145, x + 0.69, y - 0.625)
+            via(VIA2, x + 0.59, y + bus)
+            rect(METAL1, x + 0.93, y + JOIN_Y[0], x + 1.13, y + 0.5)
+        for index, x_out in enumerate(outputs):
+            a, b = sources[2 * index] - 0.15, sources[2 * index + 1] - 0.15
+            rect(METAL1, a + 0.93, y + JOIN_Y[0], b + 1.13, y + JOIN_Y[1])
+            via(VIA1, x_out, y + OUT_VIA_Y)
+            if level + 1 < len(levels) - 1:
+                rect(METAL2, x_out - 0.1, tree_y[level + 1] + SOURCE_VIA_Y - 0.145, x_out + 0.1,
+                     y + OUT_VIA_Y + 0.145)
+
+        # gate buses on Metal3, from the buffer to the last switch
+        buffer_y = y - 2.65
+        on_end = max(sources[0::2]) - 0.15 + 0.69
+        sel_end = max(sources[1::2]) - 0.15 + 0.69
+        rect(METAL3, BUFFER_X + 0.47, y + ON_Y - 0.15, on_end + 0.1, y + ON_Y + 0.15)
+        rect(METAL3, BUFFER_X + BUFFER_STEP + 0.47, y + SEL_Y - 0.15, sel_end + 0.1, y + SEL_Y + 0.15)
+        draw_buffer(drawing, devices, level, BUFFER_X, buffer_y)
+
+        # substrate strip under the row, rail to rail
+        strip_left, strip_right = LEFT_VSS[0], RIGHT_VSS[1]
+        rect(ACTIV, strip_left, y + STRIP_Y[0], strip_right, y + STRIP_Y[1])
+        rect(PSD, strip_left - 0.1, y + STRIP_Y[0] - 0.1, strip_right + 0.1, y + STRIP_Y[1] + 0.1)
+        rect(METAL1, strip_left, y + STRIP_Y[0], strip_right, y + STRIP_Y[1])
+        drawing.contacts(LEFT_VSS[1] + 0.3, RIGHT_VSS[0] - 0.3, y + sum(STRIP_Y) / 2)
+
+    # vref from the last level to the MIM's top plate
+    vref_x = levels[-1][0]
+    last_y = tree_y[len(levels) - 2]
+    pad_x0, pad_y0, pad_x1, pad_y1 = VREF_PAD
+    route_y = (pad_y0 + pad_y1) / 2
+    rect(METAL2, vref_x - 0.15, route_y - 0.15, vref_x + 0.15, last_y + OUT_VIA_Y + 0.145)
+    rect(METAL2, vref_x - 0.15, route_y - 0.15, pad_x0, route_y + 0.15)
+    drawing.pin("vref", METAL2, vref_x - 0.15, route_y - 0.15, vref_x + 0.15, route_y + 0.15)
+    for layer in (METAL2, METAL3, METAL4, METAL5):
+        rect(layer, *VREF_PAD)
+    for layer in (VIA2, VIA3, VIA4):
+        drawing.via_array(layer, *VREF_PAD)
+    drawing.via_array(TOP_VIA1, *VREF_PAD, size=TOP_VIA_SIZE, space=TOP_VIA_SPACE, margin=0.37)
+    rect(TOP_METAL1, pad_x0 - 0.3, pad_y0 - 0.42, pad_x1 + 0.3, CAP_Y + 1.0)
+    draw_filter(drawing, devices)
+
+    top = max(r["y"] + r["l"] for r in rows) + OUTLINE + 0.5
+    bottom = route_y - 1.0
+    draw_clamp(drawing, devices, columns)
+    draw_rails(drawing, tree_y, top, bottom)
+    return drawing.cell
+
+
+def draw_buffer(drawing, devices, bit, x, y):
+    """Two inverters: trim to on, on to sel. Their drains carry the Metal3 gate buses."""
+    rect, via = drawing.rect, drawing.via
+    p_y = 1.3
+    for step in (0, 1):
+        bx = x + step * BUFFER_STEP
+        drawing.place(devices["buffer_n"], bx, y)
+        drawing.place(devices["buffer_p"], bx, y + p_y)
+        rect(GATPOLY, bx + 0.34, y + 0.40, bx + 0.47, y + p_y)
+        rect(GATPOLY, bx + 0.03, y + 0.65, bx + 0.47, y + 0.95)
+        rect(CONT, bx + 0.10, y + 0.72, bx + 0.26, y + 0.88)
+        rect(METAL1, bx + 0.05, y + 0.55, bx + 0.31, y + 1.05)
+        rect(METAL1, bx + 0.555, y, bx + 0.765, y + p_y + 0.6)
+        rect(METAL1, bx + 0.07, y - 0.35, bx + 0.23, y + 0.3)
+        rect(METAL1, bx + 0.07, y + p_y, bx + 0.23, y + 2.40)
+
+    # trim in, on to the second inverter, both outputs up to Metal3
+    via(VIA1, x + 0.18, y + 0.70)
+    rect(METAL2, PIN_X, y + 0.60, x + 0.325, y + 0.80)
+    drawing.pin(f"trim{bit}", METAL2, PIN_X, y + 0.60, PIN_X + 0.5, y + 0.80)
+    rect(METAL1, x + 0.555, y + 0.62, x + BUFFER_STEP + 0.31, y + 0.98)
+    for step, out_y in ((0, 1.2), (1, 0.6)):
+        ox = x + step * BUFFER_STEP + 0.66
+        via(VIA1, ox, y + out_y)
+        rect(METAL2, ox - 0.19, y + out_y - 0.19, ox + 0.19, y + out_y + 0.19)
+        via(VIA2, ox, y + out_y)
+
+    # vss rail over a substrate tie, vdd rail over a well tie
+    right = x + BUFFER_STEP + 0.81
+    rect(METAL1, x - 0.2, y - 0.75, LEFT_VSS[0], y - 0.35)
+    rect(ACTIV, x, y - 0.70, right, y - 0.40)
+    rect(PSD, x - 0.1, y - 0.80, right + 0.1, y - 0.30)
+    drawing.contacts(x + 0.1, right - 0.1, y - 0.55)
+    rect(METAL1, VDD_RAIL[0], y + 2.40, right + 0.2, y + 2.80)
+    rect(ACTIV, x, y + 2.45, right, y + 2.75)
+    drawing.contacts(x + 0.1, right - 0.1, y + 2.60)
+    rect(NWELL, x - 0.31, y + p_y - 0.31, x + BUFFER_STEP + 1.12, y + 3.0)
+
+
+def draw_clamp(drawing, devices, columns):
+    """Diode-connected hv nMOS from node T to vss, beside the string's top end."""
+    rect, via = drawing.rect, drawing.via
+    x, y = CLAMP_X, CLAMP_Y
+    drawing.place(devices["clamp"], x, y)
+    fingers = [(0.34, 1.34), (1.72, 2.72), (3.1, 4.1), (4.48, 5.48)]
+    sources, drains = (0.07, 2.83, 5.59), (1.45, 4.21)
+    rect(GATPOLY, x + fingers[0][0], y + 10.18, x + fingers[-1][1], y + 10.62)
+    for g0, g1 in fingers:
+        rect(CONT, x + (g0 + g1) / 2 - 0.08, y + 10.32, x + (g0 + g1) / 2 + 0.08, y + 10.48)
+    for d in drains:
+        rect(METAL1, x + d, y + 10.0, x + d + 0.16, y + 10.22)
+    for s in sources:
+        rect(METAL1, x + s, y - 0.22, x + s + 0.16, y)
+    rect(METAL1, RIGHT_VSS[1] + 0.5, y + 10.22, x + 5.82, y + 10.82)
+    rect(METAL1, RIGHT_VSS[1], y - 1.2, x + 5.82, y - 0.22)
+    rect(ACTIV, x, y - 1.1, x + 5.82, y - 0.8)
+    rect(PSD, x - 0.1, y - 1.2, x + 5.92, y - 0.7)
+    drawing.contacts(x + 0.1, x + 5.72, y - 0.95)
+    rect(THICK_OXIDE, x - 0.6, y - 1.5, x + 6.42, y + 11.2)
+
+    # node T from the string's top head, and its pin
+    head = [c for c in columns if c["top"] == "t"][0]
+    y0, y1 = head_band(head, "top")
+    riser = RIGHT_VSS[1] + 0.8
+    rect(METAL2, tap_x(TAPS - 1), y0, riser + 0.1, y1)
+    rect(METAL2, riser - 0.1, y0, riser + 0.1, y + 10.52 + 0.145)
+    via(VIA1, riser, y + 10.52)
+    drawing.pin("t", METAL2, riser - 0.1, y1 + 1.0, riser + 0.1, y1 + 1.5)
+
+
+def draw_filter(drawing, devices):
+    """2 pF MIM on vref; its Metal5 bottom plate reaches the right vss rail."""
+    rect = drawing.rect
+    drawing.place(devices["filter"], CAP_X, CAP_Y)
+    plate_y0, plate_y1 = CAP_Y - 0.6, CAP_Y + CAP_SIDE + 0.6
+    rect(METAL5, RIGHT_VSS[0], plate_y0, CAP_X, plate_y1)
+    for layer in (METAL2, METAL3, METAL4):
+        rect(layer, RIGHT_VSS[0], plate_y0 + 0.5, RIGHT_VSS[1], plate_y1 - 0.5)
+    for y in (plate_y0 + 1.0, (plate_y0 + plate_y1) / 2, plate_y1 - 3.0):
+        for layer in (VIA1, VIA2, VIA3, VIA4):
+            drawing.via_array(layer, RIGHT_VSS[0], y, RIGHT_VSS[1], y + 2.0)
+
+
+def draw_rails(drawing, tree_y, top, bottom):
+    rect = drawing.rect
+    for x0, x1 in (LEFT_VSS, RIGHT_VSS):
+        rect(METAL1, x0, bottom, x1, top)
+        rect(ACTIV, x0 + 0.1, bottom + 0.1, x1 - 0.1, top - 0.1)
+        rect(PSD, x0, bottom, x1, top)
+        for y in range(int((top - bottom - 0.4) // 0.5)):
+            for x in (x0 + 0.3, x1 - 0.3):
+                drawing.square(CONT, x, bottom + 0.3 + y * 0.5, 0.16)
+    drawing.pin("vss", METAL1, LEFT_VSS[0], top - 1.0, LEFT_VSS[1], top)
+    vdd_top = tree_y[0] - 2.65 + 2.80
+    vdd_bottom = tree_y[-2] - 2.65 + 2.40
+    rect(METAL1, VDD_RAIL[0], vdd_bottom, VDD_RAIL[1], vdd_top)
+    drawing.pin("vdd", METAL1, VDD_RAIL[0], vdd_top - 1.0, VDD_RAIL[1], vdd_top)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default=str(ROOT / "build/gds/trim_ladder.gds"))
+    args = parser.parse_args()
+
+    devices = pcells(ROOT / "build/layout/trim_ladder")
+    cell = draw(devices)
+    gds = Path(args.gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("trim_ladder", unit=1e-6, precision=1e-9)
+    library.add(cell, *devices.values())
+    library.write_gds(str(gds))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"trim_ladder: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
