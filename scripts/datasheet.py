@@ -493,8 +493,10 @@ def status_block(figures, runs, pending):
     area = None
     if array.report:
         area = array.report.get("figures", {}).get("unit_array.area_um2")
-    drawn = ", ".join(joitrim.extracted) or "none"
-    state = f"drawn: {drawn}" + (f" ({number(area)} um2)" if area else "")
+    # only the array's own run gives an area here, so it stays beside the array's name
+    drawn = ", ".join(f"{name} ({number(area)} um2)" if name == "unit_array" and area else name
+                      for name in joitrim.extracted) or "none"
+    state = f"drawn: {drawn}"
     state += ", extracted in every bench; every other block is simulated as its schematic"
     lines.append(["layout", f"{array.label}", state])
 

@@ -70,7 +70,7 @@ def test_known_answer(tmp_path):
     assert status == 0
     assert readme_row(readme, "output_resistance") == [
         "output_resistance", "≥ 5 Mohm", "29.3", "27.7 (worst of 3)", "ff_hot",
-        "schematic, unit_array extracted", "met"]
+        "schematic, unit_array, trim_ladder extracted", "met"]
     assert readme_row(readme, "quiescent")[2:4] == ["164", "164"]
     assert readme_row(readme, "dnl")[2:5] == ["0.085 (worst of 2)", "0.088 (worst of 4)", "ss_cold sample 1"]
     assert readme_row(readme, "logic_bench")[5] == "RTL in Icarus"
