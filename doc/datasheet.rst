@@ -317,7 +317,11 @@ the ones that LVS reports in each block's own ``signoff run``.
      - 17842 um2
      - input pair interdigitated finger by finger with dummies, mirror and folding sinks on
        common centroids, 1.5 pF MIM over the sinks
-LADDER_TABLE
+   * - trim_ladder
+     - 146.1 by 53.7 um
+     - 7838 um2
+     - the string as one run of rppd columns with end dummies, the bottom resistor in two
+       rows above and below it and centred on it, the switch tree and the 2 pF MIM
 
 The comparator, the bias generator, the level shifters and the code drivers are not drawn
 yet, so the area of the whole IP is not known, and their figures come from schematics with
@@ -337,4 +341,7 @@ estimated wire loads, as do the routes between the drawn blocks.
    :width: 60%
 
    Regulation amplifier layout, drawn by ``layout/reg_amp.py``.
-LADDER_FIGURE
+.. figure:: trim_ladder_layout.png
+   :width: 60%
+
+   Trim ladder layout, drawn by ``layout/trim_ladder.py``.

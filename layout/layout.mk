@@ -3,7 +3,7 @@
 # Each block's own rules are in layout/BLOCK.mk, which adds its target to LAYOUT_BLOCKS and
 # the generated wiring include that it writes to LAYOUT_GENERATED.
 
-.PHONY: layout layout-generated layout-png layout-unit-array layout-check-python
+.PHONY: layout layout-generated layout-png layout-png-unit-array layout-unit-array layout-check-python
 
 LAYOUT_BLOCKS := layout-unit-array
 LAYOUT_GENERATED := ip/unit_array_wiring.spice
@@ -23,6 +23,8 @@ layout-generated: layout
 	git ls-files --error-unmatch $(LAYOUT_GENERATED) >/dev/null
 	git diff --exit-code $(LAYOUT_GENERATED)
 
-layout-png: layout
+layout-png: layout layout-png-unit-array layout-png-cascode layout-png-reg-amp layout-png-trim-ladder
+
+layout-png-unit-array: layout-unit-array
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/layout/pycache $(PYTHON_EXE) layout/unit_array_png.py \
 	  build/gds/unit_array.gds doc/unit_array_layout.png 360

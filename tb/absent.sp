@@ -1,6 +1,9 @@
 * Joitrim with vdd absent: vddh ramps up first, the core rail only at 40 us
 .include ip/joitrim_analog.spice
 
+* KLU, as in the fixtures, for the extracted blocks
+.options klu
+
 vh vddh 0 pwl(0 0 10u {vddh})
 vd vdd 0 pwl(0 0 40u 0 50u {vdd})
 vcal calref_s 0 pwl(0 0 10u {vddh-2.000})

@@ -1,5 +1,9 @@
 * Fixture for the benches with a DC trim search
 .include ip/joitrim_analog.spice
+
+* KLU solves the extracted blocks several times faster than the sparse solver (8 against
+* more than 28 minutes for the coverage sweep at tt).
+.options klu
 .include tb/decoder.inc
 
 vh vddh 0 {vddh}

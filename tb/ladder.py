@@ -10,8 +10,6 @@ sys.path[0:0] = [str(ROOT), str(ROOT / "scripts")]
 from gen_trim_ladder import RATIO, TAPS  # noqa: E402
 from joitrim.measure import MeasurementError, read_columns  # noqa: E402
 
-FIRST_READ = 2.98e-6
-HOLD = 3e-6
 
 
 def tap_steps(voltages):
@@ -24,10 +22,11 @@ def tap_steps(voltages):
 
 
 def read_taps(path):
+    """Vref at trims 0 to 63, from a DC sweep of the trim."""
     rows = read_columns(path, 2)
-    for k, (time, _) in enumerate(rows):
-        if abs(time - (FIRST_READ + k * HOLD)) > 1e-9:
-            raise MeasurementError(f"{path}: reading {k} at {time:.4g} s, not at trim {k}'s end")
+    for k, (trim, _) in enumerate(rows):
+        if abs(trim - k) > 1e-6:
+            raise MeasurementError(f"{path}: reading {k} is at trim {trim:g}")
     return [voltage for _, voltage in rows]
 
 

@@ -2,6 +2,9 @@
 .include ip/joitrim_analog.spice
 .include tb/decoder.inc
 
+* KLU, as in the fixtures, for the extracted blocks
+.options klu
+
 vh vddh 0 {vddh}
 vd vdd 0 {vdd}
 

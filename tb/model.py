@@ -42,7 +42,8 @@ class Bench:
         self.temp = float(env("SIGNOFF_TEMP"))
 
     def preamble(self, title, header=None):
-        return f"* {title}\n.include {header or self.header}\n.include {self.netlist}\n"
+        # KLU for the extracted blocks, as in the benches' fixtures; the noise deck has its own
+        return f"* {title}\n.include {header or self.header}\n.include {self.netlist}\n.options klu\n"
 
     def supplies(self):
         return (f"vh vddh 0 {self.vddh}\nvd vdd 0 {self.vdd}\n"
@@ -294,8 +295,9 @@ echo "bench nodes $&v(xip.t) $&v(xip.vref) $&v(xip.xs)"
     # output current noise at full scale, an estimate from .noise
 
     def noise(self, trim):
+        # The fixture's KLU solver is left out, because it breaks .noise.
         fixture = [line for line in (ROOT / "tb/dc_fixture.inc").read_text().splitlines()
-                   if not re.match(r"^(vload|rcal|rforce|vforce)\b", line)]
+                   if not re.match(r"^(vload|rcal|rforce|vforce)\b|^\.options klu\b", line)]
         low, high = NOISE_BAND
         text = f"""* output current noise
 .include {self.header}

@@ -1,6 +1,9 @@
 * Joitrim bias start-up: vddh ramp, bias current into node T
 .include ip/joitrim_analog.spice
 
+* KLU, as in the fixtures, for the extracted blocks
+.options klu
+
 .param ramp_us=1
 vh vddh 0 pwl(0 0 {ramp_us*1u} {vddh})
 vd vdd 0 {vdd}

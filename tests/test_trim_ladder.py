@@ -60,19 +60,19 @@ def write(path, rows):
 
 def test_readings_in_order(tmp_path):
     taps = geometric()
-    write(tmp_path / "ladder.txt", [(bench.FIRST_READ + k * bench.HOLD, v) for k, v in enumerate(taps)])
+    write(tmp_path / "ladder.txt", [(k, v) for k, v in enumerate(taps)])
     assert bench.read_taps(tmp_path / "ladder.txt") == pytest.approx(taps, rel=1e-9)
 
 
 def test_reading_off_its_trim_fails(tmp_path):
-    rows = [(bench.FIRST_READ + k * bench.HOLD, v) for k, v in enumerate(geometric())]
-    rows[10] = (rows[10][0] + 1e-6, rows[10][1])
+    rows = [(k, v) for k, v in enumerate(geometric())]
+    rows[10] = (rows[11][0], rows[10][1])
     write(tmp_path / "ladder.txt", rows)
     with pytest.raises(MeasurementError):
         bench.read_taps(tmp_path / "ladder.txt")
 
 
-@pytest.mark.parametrize("text", [None, "", "2.98e-06 nan\n", "2.98e-06 0.12 0.3\n"])
+@pytest.mark.parametrize("text", [None, "", "0 nan\n", "0 0.12 0.3\n"])
 def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, text):
     if text is not None:
         (tmp_path / "ladder.txt").write_text(text)
