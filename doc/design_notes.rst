@@ -398,3 +398,30 @@ The offset bench closes the amplifier through a level shift that stands for the 
 gate-source voltage, first guessed at 0.9 V. The loop at tt gives the cascode gate 1.018 V
 at 1 mA with X at 0.194 V, so the shift is now 0.82 V. The offset moved by less than
 0.01 mV.
+
+Coverage sweep too slow with the ladder extracted
+-------------------------------------------------
+With the trim ladder extracted, the coverage bench's 64-trim DC sweep at tt ran past 28
+minutes on ngspice's sparse solver, against 10 minutes with the ladder as a schematic. The
+ladder's extraction adds about 2,000 coupling capacitors and a floating island for each
+rppd segment (tied to ground through 1e15 ohm), and each Newton iteration became several
+times slower. KLU took the same sweep to 8 minutes with the same 30 spare taps, so every
+fixture and the loop, start-up and absent decks now select it. The model bench's noise
+deck leaves it out, because KLU breaks .noise.
+
+Ladder bench timestep and run time
+----------------------------------
+The first tap-step bench stepped the trim every 3 us in a transient. Without a step limit a
+third of the mismatch samples stopped with 'timestep too small' at a trim edge after the
+long settled stretches, and with a 100 ns limit each sample took about 3 minutes on the
+sparse solver. The taps are a DC property, so the bench is now a DC sweep of the trim,
+about 8 seconds a sample.
+
+Trim ladder's first drawing
+---------------------------
+The first drawing failed DRC where via centres were off the 5 nm grid, the substrate
+strips' contacts overlapped the rail contacts, 5 by 5 via arrays lacked the wider array
+spacing and tap contacts lacked Activ enclosure. Via centres are now snapped, strip
+contacts stop short of the rails, via arrays are at most 3 by 3 and the margin is wider.
+LVS then found 65 rppd against 64, because the Metal3 link that joins the two rows of the
+bottom resistor stopped 0.2 um short of its upper via. The link now covers both vias.

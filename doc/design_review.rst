@@ -520,6 +520,55 @@ The trims and errors equal those of the normal sequence. Before the 1 ms wait th
 at tt calibrated at about 0.95 V and chose trim 29 (-5.58%), and with the first vdd
 detector, which tripped below the 0.85 V release at ff_hot, ff_hot chose trim 40 (+11.9%).
 
+Calibration steps and idle current at the crossings (design review F7 and F4), from
+``signoff sim review/crossings.toml calstep idle`` at commit b81db66 (unit array extracted,
+the other blocks as schematics). The range check's slowest trial lands 10 mV clear of
+calref within 0.398 us (ss_cold_bcs, limit 0.5 us), and the search's slowest trial, always
+0 to 32, settles to a tenth of a tap within 1.428 us (ss_hot, limit 1.5 us), so the margin
+of two holds at every crossing, with the least room at ss_hot. The idle current is at most
+3.42 nA (ff_hot_low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - range_settle (us)
+     - trial_settle (us)
+     - idle_current (nA)
+   * - ss_cold_bcs
+     - 0.398
+     - 0.976
+     - -0.0004
+   * - ff_hot_wcs
+     - 0.106
+     - 0.960
+     - 2.86
+   * - ss_hot
+     - 0.228
+     - 1.428
+     - 0.150
+   * - ff_cold
+     - 0.155
+     - 0.643
+     - 0.011
+   * - ff_hot_low
+     - 0.195
+     - 0.914
+     - 3.42
+   * - tt_wcs
+     - 0.132
+     - 0.937
+     - 0.013
+   * - tt_bcs
+     - 0.220
+     - 0.776
+     - 0.014
+
+The start-up bench's ``ready_settle`` was not run at the crossings with the new counts, and
+neither were ``make review-ramps`` and the rest of ``make crossings``; their recorded
+results below come from the controller with the old counts (40 settle clocks, four clocks a
+decision).
+
 Comparator and level shifter, from ``make blocks`` (``review/blocks.toml``, schematic):
 the comparator's offset with 30 mismatch samples at each corner, its decision time at
 1 mV beyond the trip point, and the level shifter with vdd absent and once vdd is up.
