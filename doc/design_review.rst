@@ -200,7 +200,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - Each code starts from 0 degrees. A code with under 40 dB of loop gain at 1 kHz or no
        0 dB crossing keeps 0 degrees, so it fails ``phase_margin`` with that figure, and the
        bench prints the code and the count of such codes (``unregulated_codes``).
-     - Row ``phase_margin`` at every corner (70.7 degrees at tt, no unregulated code). The
+     - Row ``phase_margin`` at every corner (67.7 degrees at worst, ff_hot, in the CI run of
+       b81db66 with the four drawn blocks extracted; no unregulated code). The
        planted fault ``tests/faults/limiter_bias_low.patch`` (the cascode gate limiter's
        bias ten times too weak) leaves codes 32 to 63 unregulated at tt and must fail
        ``spec:phase_margin``, in every CI run.
@@ -214,8 +215,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        settled (its whole length is printed, a lower bound). The step starts 3 us after a
        63 to 0 step, with run dropped 2.5 us after that step, as the controller's idle park
        does (F4).
-     - Row ``settling`` at every corner (0.51 us at tt from the parked state, against
-       0.27 us from the old start). ``tests/test_measure.py`` tests the tail check (a 2%
+     - Row ``settling`` at every corner (0.48 to 0.58 us from the parked state in the CI run
+       of b81db66, against 0.27 us from the old start). ``tests/test_measure.py`` tests the tail check (a 2%
        tail on 50 us is not settled) and the final-value window, and the new row ``step_final`` holds the final value
        itself, so a step to a wrong current fails with a figure. The planted fault
        ``tests/faults/cascode_gate_load.patch`` (the cascode gate's wire load entered as
@@ -247,8 +248,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        which pulls the cascode gate and X low, and any nonzero code raises run in the same
        instant as it reaches the DAC (a combinational path from code to run).
      - Row ``idle_current`` (idle bench: out at 2.0 V, mean of 20 to 40 us after a
-       full-scale phase, at most 25 nA) at every corner: 0.013 nA at tt, 3.19 nA at ff_hot
-       and -0.0009 nA at ss_cold. Controller testbench case F4. The step of F2 and both
+       full-scale phase, at most 25 nA) at every corner: 3.19 nA at worst (ff_hot) in the CI
+       run of b81db66. Controller testbench case F4. The step of F2 and both
        phases of the sink bench start from this parked state.
    * - F5
      - minor
@@ -284,7 +285,9 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        bias_ok). Calibration takes 46 clocks from the release of rst_n.
      - Rows ``range_settle``, ``trial_settle`` (calstep bench) and ``ready_settle``
        (start-up bench) at every corner, controller testbench case E5 (46 clocks for every
-       target 0 to 62), and row ``calibration_time``: 45.5 us at tt (sink bench, ``signoff sim`` at tt), against 81.5 us before. The crossings have not
+       target 0 to 62), and row ``calibration_time``: 45.5 us at every corner in the CI run of
+       b81db66, against 81.5 us before. There the range check took at most 0.196 us, a search
+       trial 1.073 us and the bias 2.53 us (all at ss_cold). The crossings have not
        been run with the new counts.
 
 Recorded runs
