@@ -287,8 +287,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        (start-up bench) at every corner, controller testbench case E5 (46 clocks for every
        target 0 to 62), and row ``calibration_time``: 45.5 us at every corner in the CI run of
        b81db66, against 81.5 us before. There the range check took at most 0.196 us, a search
-       trial 1.073 us and the bias 2.53 us (all at ss_cold). The crossings have not
-       been run with the new counts.
+       trial 1.073 us and the bias 2.53 us (all at ss_cold). The calibration steps at the
+       crossings are recorded below; the start-up bench was not run there.
 
 Recorded runs
 -------------
