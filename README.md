@@ -279,7 +279,8 @@ their results are recorded in `doc/design_review.rst`.
 A clean-clone CI run of commit b81db66 with an empty HOME took 70 minutes on 8 cores and
 373 CPU-minutes, well over the 30-minute and 180 CPU-minute aims, because every bench now
 simulates four extracted blocks (the sign-off of `signoff/joitrim.toml` took 46 minutes for
-its rows and 17 for its five faults). On a 2-core machine it would not finish within CI's
+its rows and 17 for its five faults, with two other simulations sharing the machine for its
+first 12 minutes). On a 2-core machine it would not finish within CI's
 120 minutes, so the benches and faults must be made cheaper before the project moves to
 one.
 
