@@ -2,10 +2,7 @@
 """Draws the cascode block into build/gds/cascode.gds and writes its 1 mA path to ip/cascode_wiring.spice."""
 
 import argparse
-import json
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from unit_array import SHEET, VIA, via_array  # noqa: E402
+import kit_pcells  # noqa: E402
 
 # GDS layers of the kit's sg13g2.map
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = 1, 5, 6, 14, 31, 44
@@ -93,13 +91,8 @@ PINS = ["vss", "cg", "run", "ok", "vddh", "ilim"]
 
 
 def pcells(path):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
-    env = dict(os.environ, PYTHONPYCACHEPREFIX=str(path.parent / "pycache"))
-    script = Path(__file__).resolve().parent / "cascode_pcell.py"
-    devices = json.dumps([[name, pcell, params] for name, (pcell, params) in DEVICES.items()])
-    subprocess.run([python, str(script), str(path), devices], check=True, env=env)
+    kit_pcells.draw([{"path": path, "name": name, "pcell": pcell, "params": params}
+                     for name, (pcell, params) in DEVICES.items()], path.with_suffix(".json"))
 
 
 def read_pcells(path):

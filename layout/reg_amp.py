@@ -2,14 +2,14 @@
 """Draws the regulation amplifier into build/gds/reg_amp.gds."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import kit_pcells  # noqa: E402
 
 # GDS layers of the kit's sg13g2.map
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = 1, 5, 6, 14, 31, 44
@@ -340,13 +340,12 @@ def tap_name(kind, length):
 
 
 def write_pcells(path, specs):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
-    env = dict(os.environ, PYTHONPYCACHEPREFIX=str(path.parent / "pycache"))
-    script = Path(__file__).resolve().parent / "reg_amp_pcells.py"
-    arguments = [f"{name}:{spec}" for name, spec in sorted(specs.items())]
-    subprocess.run([python, str(script), str(path), *arguments], check=True, env=env)
+    entries = []
+    for name, spec in sorted(specs.items()):
+        pcell, text = spec.split(":")
+        entries.append({"path": path, "name": name, "pcell": pcell,
+                        "params": dict(item.split("=") for item in text.split(","))})
+    kit_pcells.draw(entries, path.with_suffix(".json"))
 
 
 def read_pcells(path, specs):

@@ -5,8 +5,6 @@ import argparse
 import hashlib
 import json
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_trim_ladder import BOTTOM_SEGMENTS, TAPS, WIDTH_UM, bottom_length_um, segment_length_um  # noqa: E402
+sys.path.insert(0, str(ROOT / "layout"))
+import kit_pcells  # noqa: E402
 
 # GDS layers of the kit's sg13g2.lyp
 ACTIV, GATPOLY, CONT, PSD, NWELL, THICK_OXIDE, EXTBLOCK = 1, 5, 6, 14, 31, 44, 111
@@ -136,14 +136,7 @@ def pcells(folder):
     missing = [{"path": str(paths[name]), "name": name, "pcell": pcell, "params": params}
                for name, (pcell, params) in requests.items() if not paths[name].is_file()]
     if missing:
-        python = os.environ.get("PYTHON_EXE")
-        if not python:
-            raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
-        listing = folder / "requests.json"
-        listing.write_text(json.dumps(missing, indent=1))
-        env = dict(os.environ, PYTHONPYCACHEPREFIX=str(folder.parent / "pycache"))
-        subprocess.run([python, str(Path(__file__).resolve().parent / "trim_ladder_pcell.py"), str(listing)],
-                       check=True, env=env)
+        kit_pcells.draw(missing, folder / "requests.json")
     devices = {}
     for name in requests:
         cells = [c for c in gdstk.read_gds(str(paths[name])).cells if c.name == name]

@@ -2,8 +2,6 @@
 """Draws the unit array into build/gds/unit_array.gds and writes its wiring to ip/unit_array_wiring.spice."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,8 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_unit_array import BITS, GRID, UNIT_L, UNIT_W, placement  # noqa: E402
+sys.path.insert(0, str(ROOT / "layout"))
+import kit_pcells  # noqa: E402
 
 # GDS layers of the kit's sg13g2.map
 ACTIV, GATPOLY, CONT, PSD = 1, 5, 6, 14
@@ -397,12 +397,9 @@ def wiring_netlist(layout, straps):
 
 
 def pcell(path):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCell")
-    env = dict(os.environ, PYTHONPYCACHEPREFIX=str(path.parent / "pycache"))
-    script = Path(__file__).resolve().parent / "unit_pcell.py"
-    subprocess.run([python, str(script), str(path), UNIT_W, UNIT_L], check=True, env=env)
+    kit_pcells.draw([{"path": path, "name": "unit_nmos", "pcell": "nmos",
+                      "params": {"model": "sg13_lv_nmos", "w": UNIT_W, "l": UNIT_L, "ng": "1"}}],
+                    path.with_suffix(".json"))
 
 
 def main():

@@ -1,0 +1,52 @@
+"""The kit's device PCells, written to GDS by KLayout's Python for the gdstk layout scripts."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+
+def draw(entries, listing):
+    """Has KLayout's Python write every entry (path, name, pcell, params) to its GDS file.
+
+    Each PCell becomes a flat cell of its own name, and files with several entries hold
+    one cell an entry. The entries are listed in `listing` for the run."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise SystemExit("PYTHON_EXE is not set: KLayout's Python draws the kit's PCells")
+    listing = Path(listing)
+    listing.parent.mkdir(parents=True, exist_ok=True)
+    listing.write_text(json.dumps([dict(entry, path=str(entry["path"])) for entry in entries], indent=1))
+    env = dict(os.environ, PYTHONPYCACHEPREFIX=str(listing.parent / "pycache"))
+    subprocess.run([python, str(Path(__file__).resolve()), str(listing)], check=True, env=env)
+
+
+def write(listing):
+    import klayout.db as db
+
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path[0:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    files = {}
+    for entry in json.loads(Path(listing).read_text()):
+        files.setdefault(entry["path"], []).append(entry)
+
+    # one PCell at a time, each flattened into a cell of its own name
+    for path, entries in files.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        for entry in entries:
+            device = layout.create_cell(entry["pcell"], "SG13_dev", entry["params"])
+            if device is None:
+                raise SystemExit(f"the SG13_dev library has no {entry['pcell']} PCell")
+            top = layout.create_cell(entry["name"])
+            top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+            top.flatten(True)
+        layout.write(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(write(sys.argv[1]))
