@@ -1,10 +1,16 @@
-"""The kit's device PCells, written to GDS by KLayout's Python for the gdstk layout scripts."""
+"""The kit's GDS layers, and its device PCells written to GDS by KLayout's Python for the gdstk layout scripts."""
 
 import json
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+# GDS layers of the kit's sg13g2.map (drawing datatype 0; pins and text on the purposes below)
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, EXTBLOCK = 1, 5, 6, 14, 31, 44, 111
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 8, 19, 10, 29, 30, 49, 50, 66, 67
+TOPVIA1, TOPMETAL1 = 125, 126
+PIN, TEXT = 2, 25
 
 
 def draw(entries, listing):

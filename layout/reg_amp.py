@@ -10,12 +10,9 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import kit_pcells  # noqa: E402
-
-# GDS layers of the kit's sg13g2.map
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = 1, 5, 6, 14, 31, 44
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 8, 19, 10, 29, 30, 49, 50, 66, 67
-TOPVIA1, TOPMETAL1 = 125, 126
-PIN, TEXT = 2, 25
+from kit_pcells import (  # noqa: E402  the kit's GDS layers
+    GATPOLY, CONT, PSD, NWELL, TGO, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4,
+    VIA4, METAL5, TOPVIA1, TOPMETAL1, PIN, TEXT)
 
 PORTS = ["inp", "inn", "out", "ibias", "vddh", "vss"]
 

@@ -15,12 +15,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from gen_trim_ladder import BOTTOM_SEGMENTS, TAPS, WIDTH_UM, bottom_length_um, segment_length_um  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
 import kit_pcells  # noqa: E402
+from kit_pcells import (  # noqa: E402  the kit's GDS layers
+    ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, EXTBLOCK, METAL1, VIA1, METAL2, VIA2, METAL3,
+    VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, PIN, TEXT)
 
-# GDS layers of the kit's sg13g2.lyp
-ACTIV, GATPOLY, CONT, PSD, NWELL, THICK_OXIDE, EXTBLOCK = 1, 5, 6, 14, 31, 44, 111
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = 8, 19, 10, 29, 30, 49, 50, 66, 67
-TOP_VIA1, TOP_METAL1 = 125, 126
-PIN, TEXT = 2, 25
 GRID = 0.005
 
 # rppd PCell at w = 1 um, body from (0, 0) to (1, l)
@@ -374,8 +372,8 @@ def draw(devices):
         rect(layer, *VREF_PAD)
     for layer in (VIA2, VIA3, VIA4):
         drawing.via_array(layer, *VREF_PAD)
-    drawing.via_array(TOP_VIA1, *VREF_PAD, size=TOP_VIA_SIZE, space=TOP_VIA_SPACE, margin=0.37)
-    rect(TOP_METAL1, pad_x0 - 0.3, pad_y0 - 0.42, pad_x1 + 0.3, CAP_Y + 1.0)
+    drawing.via_array(TOPVIA1, *VREF_PAD, size=TOP_VIA_SIZE, space=TOP_VIA_SPACE, margin=0.37)
+    rect(TOPMETAL1, pad_x0 - 0.3, pad_y0 - 0.42, pad_x1 + 0.3, CAP_Y + 1.0)
     draw_filter(drawing, devices)
 
     top = max(r["y"] + r["l"] for r in rows) + OUTLINE + 0.5
@@ -443,7 +441,7 @@ def draw_clamp(drawing, devices, columns):
     rect(ACTIV, x, y - 1.1, x + 5.82, y - 0.8)
     rect(PSD, x - 0.1, y - 1.2, x + 5.92, y - 0.7)
     drawing.contacts(x + 0.1, x + 5.72, y - 0.95)
-    rect(THICK_OXIDE, x - 0.6, y - 1.5, x + 6.42, y + 11.2)
+    rect(TGO, x - 0.6, y - 1.5, x + 6.42, y + 11.2)
 
     # node T from the string's top head, and its pin
     head = [c for c in columns if c["top"] == "t"][0]

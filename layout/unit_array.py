@@ -13,11 +13,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from gen_unit_array import BITS, GRID, UNIT_L, UNIT_W, placement  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
 import kit_pcells  # noqa: E402
-
-# GDS layers of the kit's sg13g2.map
-ACTIV, GATPOLY, CONT, PSD = 1, 5, 6, 14
-METAL1, VIA1, METAL2, VIA2, METAL3 = 8, 19, 10, 29, 30
-PIN, TEXT = 2, 25
+from kit_pcells import (  # noqa: E402  the kit's GDS layers
+    ACTIV, GATPOLY, CONT, PSD, METAL1, VIA1, METAL2, VIA2, METAL3, PIN, TEXT)
 
 # Typical sheet resistance (RPSQ) and resistance per via (RPV), in ohm, from the kit's
 # interconnect technology file, libs.tech/parasitics/itf/sg13g2_typ.itf
