@@ -216,3 +216,39 @@ def side_settle(times, values, start, stop, threshold, margin):
         if side * (value - threshold) < margin:
             last_out = time
     return last_out - start
+
+
+def window_peak(times, values, start, stop, width):
+    """Highest mean of `values` over any `width`-long window between `start` and `stop`.
+
+    The mean comes from the trapezoidal integral, so a spike shorter than the window counts
+    only with its charge."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasurementError("no waveform")
+    if not width > 0 or stop - start < width:
+        raise MeasurementError(f"window of {width:g} s does not fit between {start:g} and {stop:g} s")
+    if times[0] > start or times[-1] < stop:
+        raise MeasurementError("waveform does not cover the measured span")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("time is not rising")
+
+    charge = [0.0]
+    for index in range(1, len(times)):
+        step = times[index] - times[index - 1]
+        charge.append(charge[-1] + 0.5 * (values[index] + values[index - 1]) * step)
+
+    def integral(at):
+        low, high = 0, len(times) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if times[middle] <= at:
+                low = middle
+            else:
+                high = middle
+        step = times[high] - times[low]
+        fraction = 0.0 if step == 0 else (at - times[low]) / step
+        value = values[low] + fraction * (values[high] - values[low])
+        return charge[low] + 0.5 * (values[low] + value) * (at - times[low])
+
+    ends = [at for at in times if start + width <= at <= stop] + [start + width, stop]
+    return max((integral(end) - integral(end - width)) / width for end in ends)

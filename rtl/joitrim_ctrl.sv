@@ -7,7 +7,8 @@
 // bias or vdd parks the sink for the rest of the running phase: it resumes only once both
 // have been back for the resume count and code has been seen at zero. Between phases the
 // cascode is parked too (run low) after a few clocks at code zero, and any nonzero code
-// raises run again at once.
+// raises run again at once. In HFCS mode the output stage's clock runs only while a
+// nonzero code is sunk after calibration.
 
 `timescale 1ns / 1ps
 
@@ -20,12 +21,14 @@ module joitrim_ctrl (
   input  logic       run_ok,
   input  logic       cmp,
   input  logic [5:0] code,
+  input  logic       hfcs,
   output logic       cal_done,
   output logic       cal_fail,
   output logic [5:0] trim,
   output logic [5:0] code_dac,
   output logic       cmp_clk,
-  output logic       run
+  output logic       run,
+  output logic       hfcs_run
 );
 
   // Counts from the measured settling, each with a margin of at least two. A range-check
@@ -308,6 +311,10 @@ module joitrim_ctrl (
   // Idle park between phases: two clocks after code reaches zero the cascode is parked,
   // and a nonzero code lifts run in the same instant as it reaches the DAC.
   assign run = run_hold & ~(idle & code_zero);
+
+  // The HFCS stage's clock starts and stops with the code, so out is never left open
+  // while the DAC sinks, and it stops at once on a park, which drops cal_done.
+  assign hfcs_run = hfcs & cal_done & ~code_zero;
 
   // Stimulus path
   always_comb begin

@@ -35,6 +35,7 @@ module joitrim_ctrl_tb;
   logic       shifter_ok = 1'b1;
   logic       cmp = 1'b0;
   logic [5:0] code = 6'd0;
+  logic       hfcs = 1'b0;
   wire        run_ok;
   logic       cal_done;
   logic       cal_fail;
@@ -42,6 +43,7 @@ module joitrim_ctrl_tb;
   logic [5:0] code_dac;
   logic       cmp_clk;
   logic       run;
+  logic       hfcs_run;
 
   int target = 0;
   int cmp_mode = CMP_TRIM;
@@ -96,7 +98,8 @@ module joitrim_ctrl_tb;
   // known values as unknown.
   function automatic bit outputs_unknown();
     return $isunknown(cal_done) || $isunknown(cal_fail) || $isunknown(trim) ||
-           $isunknown(code_dac) || $isunknown(cmp_clk) || $isunknown(run);
+           $isunknown(code_dac) || $isunknown(cmp_clk) || $isunknown(run) ||
+           $isunknown(hfcs_run);
   endfunction
 
   // Clock and reset records
@@ -129,8 +132,8 @@ module joitrim_ctrl_tb;
   always @(negedge clk) begin
     if (rst_n !== 1'b0 && outputs_unknown()) begin
       unknown_outputs++;
-      $display("FAIL at %t: unknown output (cal_done %b cal_fail %b trim %b code_dac %b cmp_clk %b run %b)",
-               $realtime, cal_done, cal_fail, trim, code_dac, cmp_clk, run);
+      $display("FAIL at %t: unknown output (cal_done %b cal_fail %b trim %b code_dac %b cmp_clk %b run %b hfcs_run %b)",
+               $realtime, cal_done, cal_fail, trim, code_dac, cmp_clk, run, hfcs_run);
     end
 
     if (!(bias_ok && head_ok && vdd_ok && run_ok)) good_since = edges;
@@ -140,6 +143,10 @@ module joitrim_ctrl_tb;
       fail($sformatf("code_dac %0d while run is low", code_dac));
     if (cal_fail === 1'b1 && (run !== 1'b0 || cal_done !== 1'b0 || cmp_clk !== 1'b0))
       fail("sink not parked after cal_fail");
+
+    // HFCS clock only with the mode, a calibration and a nonzero code
+    if (hfcs_run !== (hfcs && cal_done === 1'b1 && code !== 6'd0))
+      fail($sformatf("hfcs_run %b with hfcs %b cal_done %b code %0d", hfcs_run, hfcs, cal_done, code));
 
     if (cal_done === 1'b1) begin
       if (code_dac !== code)
@@ -229,9 +236,9 @@ module joitrim_ctrl_tb;
       $display("FAIL at %t: unknown output %s", $realtime, when);
     end
     if (run !== 1'b0 || code_dac !== 6'd0 || cal_done !== 1'b0 || cal_fail !== 1'b0 ||
-        cmp_clk !== 1'b0 || trim !== TRIM_RESET)
-      fail($sformatf("%s: run %b code_dac %0d cal_done %b cal_fail %b cmp_clk %b trim %0d",
-                     when, run, code_dac, cal_done, cal_fail, cmp_clk, trim));
+        cmp_clk !== 1'b0 || trim !== TRIM_RESET || hfcs_run !== 1'b0)
+      fail($sformatf("%s: run %b code_dac %0d cal_done %b cal_fail %b cmp_clk %b trim %0d hfcs_run %b",
+                     when, run, code_dac, cal_done, cal_fail, cmp_clk, trim, hfcs_run));
   endtask
 
   task automatic hold_reset();
@@ -625,6 +632,47 @@ module joitrim_ctrl_tb;
     code = 6'd0;
     close_case("F4 idle park between phases",
                $sformatf("run low %0d clocks after code 0 with cal_done held, back 1 ns after code 40", to_zero));
+
+    // HFCS mode: the stage's clock follows the code after calibration and stops on a park.
+    // hfcs stays high for the cases that follow, so the invariant watches them too.
+    open_case();
+    off_edge();
+    hfcs = 1'b1;
+    code = 6'd40;
+    #1;
+    mark = hfcs_run;
+    off_edge();
+    code = 6'd0;
+    #1;
+    live = hfcs_run;
+    off_edge();
+    hfcs = 1'b0;
+    code = 6'd40;
+    #1;
+    ready = hfcs_run;
+    off_edge();
+    hfcs = 1'b1;
+    clocks(3);
+    off_edge();
+    bias_ok = 1'b0;
+    clocks_until_done(1'b0, 5, to_zero);
+    #1;
+    right = hfcs_run;
+    off_edge();
+    bias_ok = 1'b1;
+    code = 6'd0;
+    clocks_until_done(1'b1, 100, to_done);
+    off_edge();
+    code = 6'd40;
+    #1;
+    if (mark !== 1'b1 || live !== 1'b0 || ready !== 1'b0 || right !== 1'b0 || hfcs_run !== 1'b1)
+      fail($sformatf("HFCS enable: %0d at code 40, %0d at code 0, %0d with hfcs low, %0d after the park, %0d after the resume",
+                     mark, live, ready, right, hfcs_run));
+    off_edge();
+    code = 6'd0;
+    close_case("HFCS clock enable",
+               $sformatf("hfcs_run %0d 1 ns after code 40 and %0d after code 0, %0d with hfcs low, %0d once parked, %0d after the resume",
+                         mark, live, ready, right, hfcs_run));
 
     // E1: vdd_ok held low, then run_ok held low, then vdd-good late
     open_case();

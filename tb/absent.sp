@@ -12,7 +12,8 @@ rsense vddh sense 2.00k
 rel sense out 1k
 
 * every logic input low, as an unpowered logic domain leaves it
-xip out sense calref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp bias_ok head_ok vdd_ok run_ok vddh vdd 0 joitrim_analog
+xip out elpin sense calref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp bias_ok head_ok vdd_ok run_ok vddh vdd 0 joitrim_analog
+rrest elpin vddh 10meg
 ccmp cmp 0 5f
 cok bias_ok 0 5f
 chead head_ok 0 5f

@@ -22,8 +22,9 @@ rtrim trim_s trim 1k
 vcode code_n 0 {code_n}
 xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 
-xip out sense calref trim trim trim trim trim trim c0 c1 c2 c3 c4 c5 clk run cmp bias_ok head_ok vdd_ok run_ok
-+ vddh vdd 0 joitrim_analog
+xip out elpin sense calref trim trim trim trim trim trim c0 c1 c2 c3 c4 c5 clk run 0 cmp bias_ok head_ok
++ vdd_ok run_ok vddh vdd 0 joitrim_analog
+rrest elpin vddh 10meg
 rsense vddh sense 2.00k
 ccmp cmp 0 5f
 cok bias_ok 0 5f

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from joitrim.measure import (MeasurementError, check_final, linearity, read_columns, settle_time, step_settle,
-                             trim_coverage)
+                             trim_coverage, window_peak)
 
 LSB = 1e-3 / 63
 
@@ -234,3 +234,36 @@ def test_side_settle_short_waveform_fails():
     times = [k * 1e-9 for k in range(500)]
     with pytest.raises(MeasurementError):
         side_settle(times, [1.0] * 500, 0.0, 1e-6, 0.5, 0.01)
+
+
+def ramp_times(count=1001, step=1e-9):
+    return [index * step for index in range(count)]
+
+
+def test_window_peak_known_answer():
+    times = ramp_times()
+    values = [1e-3 + (2e-3 if 500 <= index < 510 else 0.0) for index in range(len(times))]
+    # 2 mA more for 10 ns is 20 pC, 0.2 mA over a 100 ns window
+    assert window_peak(times, values, 0, 1e-6, 100e-9) == pytest.approx(1.2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-3, 1.2e-3), (1.2e-3, 1.5e-3)])
+def test_window_peak_finds_the_higher_plateau_in_either_order(first, second):
+    times = ramp_times()
+    values = [first if index < 500 else second for index in range(len(times))]
+    assert window_peak(times, values, 0, 1e-6, 100e-9) == pytest.approx(1.5e-3, rel=1e-6)
+
+
+def test_window_peak_sign_is_kept():
+    times = ramp_times()
+    values = [-1e-3] * len(times)
+    assert window_peak(times, values, 0, 1e-6, 100e-9) == pytest.approx(-1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [([], [], 0, 1e-6),
+                                                        (ramp_times(), [0.0] * 10, 0, 1e-6),
+                                                        (ramp_times(), [0.0] * 1001, 0, 2e-6),
+                                                        (ramp_times(), [0.0] * 1001, 0, 50e-9)])
+def test_window_peak_refuses_bad_input(times, values, start, stop):
+    with pytest.raises(MeasurementError):
+        window_peak(times, values, start, stop, 100e-9)

@@ -201,13 +201,13 @@ only.
 After rst_n rises, the controller raises run with code_dac at 0 once bias_ok and vdd_ok are
 high, and waits until bias_ok, head_ok (vddh high enough to carry 1 mA through the 2.00 kohm
 resistor, about 2.65 V) and vdd-good (vdd_ok, a detector on vddh that trips near 0.9 V, and
-run_ok, run read back through level_up and a level_down) have held together for 12 clocks.
+run_ok, run read back through level_up and a level_down) have held together for 8 clocks.
 A range check follows: code 63 at trim 63 must give cmp 1 and at trim 0 cmp 0. The SAR
-then decides one trim bit every two clocks from the MSB, and the result is the largest
-trim whose full-scale current is at most 1.000 mA. Calibration takes 38 clocks from the
-release of rst_n. The settle count and the two clocks a decision come from the measured
-settling of the bias, Vref and a trial's trim step, with a margin of two (rows
-``ready_settle`` and ``trial_settle``). Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
+then decides one trim bit every four clocks from the MSB (the range check takes two a
+trial), and the result is the largest trim whose full-scale current is at most 1.000 mA.
+Calibration takes 46 clocks from the release of rst_n. The settle count and the clocks a
+decision come from the measured settling of the bias, Vref and a trial's trim step, with a
+margin of two (rows `ready_settle`, `range_settle` and `trial_settle`). Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
 up after vddh (vdd_ok low while bias_ok is high), the search waits until vdd-good has held
 for 1024 clocks, the slowest vdd ramp allowed (1 ms).
 
@@ -226,13 +226,15 @@ raises run again at once.
 
 | pin | direction | range | function |
 |---|---|---|---|
-| out | analog | 0.6 V to vddh + 1.0 V | sink output to the electrode switch matrix |
+| out | analog | 0.6 V to vddh + 1.0 V | sink output to the electrode switch matrix (direct mode) and the calibration resistor |
+| el | analog | 0 V to vddh + 1.0 V | HFCS output to the electrode switch matrix, through the stage's two on-chip capacitors |
 | sense | analog in | 0.8 to 1.8 V | comparator (+), Kelvin tap at the calibration resistor |
 | calref | analog in | vddh - 2.000 V | comparator (-), reference |
 | vddh, vdd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 | analog rail, core rail, ground; either rail may come up first |
 | clk | in, 1.2 V | 1 MHz | calibration clock |
 | rst_n | in, 1.2 V | | low: sink off; rising edge starts calibration |
 | code[5:0] | in, 1.2 V | | stimulus code, used once cal_done is high |
+| hfcs | in, 1.2 V | | high: stimulate through el (HFCS mode); low: through out (direct mode) |
 | cal_done | out, 1.2 V | | calibrated and ready; low while the sink is parked |
 | cal_fail | out, 1.2 V | | calibration failed; the sink stays parked until rst_n |
 | trim[5:0] | out, 1.2 V | | calibrated trim, for test |
