@@ -178,6 +178,38 @@ def delay_table(corner):
     return rows
 
 
+def hv_delay_table(corner):
+    """Delay of an hv inverter on vddh at fan-out 1 and 4, per nMOS width and length (pMOS twice as wide)."""
+    process, temp, _, vddh = CORNERS[corner]
+    rows = []
+    for wn, ln, lp in [(0.5, 0.45, 0.4), (1.0, 0.45, 0.4), (2.0, 0.45, 0.4), (0.5, 1.0, 1.0), (0.5, 2.0, 2.0)]:
+        wp = 2 * wn
+        stage = lambda name, a, y, k: (
+            f"xn{name} {y} {a} 0 0 sg13_hv_nmos w={wn * k}u l={ln}u\n"
+            f"xp{name} {y} {a} vddh vddh sg13_hv_pmos w={wp * k}u l={lp}u\n"
+        )
+        for fanout in [1, 4]:
+            deck = (
+                "hv delay table\n" + header(process, temp)
+                + f"vddh vddh 0 {vddh}\nvin in 0 pulse(0 {vddh} 1n 100p 100p 9n 20n)\n"
+                + stage("1", "in", "a", 1) + stage("2", "a", "b", 1)
+                + stage("3", "b", "c", fanout) + stage("4", "c", "d", fanout * fanout)
+                + ".control\ntran 2p 22n\n"
+                + f"meas tran tpf trig v(a) val={vddh / 2} rise=1 targ v(b) val={vddh / 2} fall=1\n"
+                + f"meas tran tpr trig v(a) val={vddh / 2} fall=1 targ v(b) val={vddh / 2} rise=1\n"
+                + "echo delays $&tpf $&tpr\n.endc\n.end\n"
+            )
+            with tempfile.TemporaryDirectory() as work:
+                out = run_deck(deck, work)
+            line = [l for l in out.splitlines() if l.startswith("delays ")]
+            if not line:
+                raise RuntimeError(f"hv delay table at {corner}: no measurement")
+            tpf, tpr = (float(v) for v in line[0].split()[1:3])
+            rows.append({"corner": corner, "wn_um": wn, "ln_um": ln, "wp_um": wp, "lp_um": lp,
+                         "fanout": fanout, "tphl_ps": tpf * 1e12, "tplh_ps": tpr * 1e12})
+    return rows
+
+
 def write_csv(path, rows):
     if not rows:
         raise RuntimeError(f"{path}: no rows")
@@ -204,10 +236,12 @@ def main():
         ]
         triode_jobs = [pool.submit(triode_table, corner) for corner in CORNERS]
         delay_jobs = [pool.submit(delay_table, corner) for corner in CORNERS]
+        hv_delay_jobs = [pool.submit(hv_delay_table, corner) for corner in CORNERS]
         bias_jobs = [pool.submit(vgs_temperature_table, process) for process in ["ss", "tt", "ff"]]
         write_csv(out / "gmid.csv", [row for job in gmid_jobs for row in job.result()])
         write_csv(out / "triode.csv", [row for job in triode_jobs for row in job.result()])
         write_csv(out / "delay.csv", [row for job in delay_jobs for row in job.result()])
+        write_csv(out / "hv_delay.csv", [row for job in hv_delay_jobs for row in job.result()])
         write_csv(out / "bias_vgs.csv", [row for job in bias_jobs for row in job.result()])
     print(f"tables written to {out}")
     return 0
