@@ -254,7 +254,7 @@ make all           # controller image, tables, unit array GDS (build/gds) and it
 make sink          # the whole circuit at tt: calibration time, trim, full-scale and phase errors
 make test          # the tests that CI runs: controller testbench, generated files, measurement tests
 make review-ramps  # the sink with other rail orders and ramps at the three corners
-make blocks        # comparator and level shifter benches at the three corners
+make blocks        # comparator, level shifter and HFCS clock benches at the three corners
 make crossings     # each block's shortest bench at the crossings of the ranges
 make layout-png    # the pictures of the drawn blocks in doc/
 make flow          # the controller through OpenROAD: route violations, setup and hold slack
