@@ -4,6 +4,11 @@
 * KLU, as in the fixtures, for the extracted blocks
 .options klu
 
+* The HFCS capacitors' plates float at DC behind open switches, and without a path to
+* ground the operating point did not converge. 1 Tohm on every node gives them one; it
+* draws 4 pA at vddh.
+.options rshunt=1e12
+
 vh vddh 0 pwl(0 0 10u {vddh})
 vd vdd 0 pwl(0 0 40u 0 50u {vdd})
 vcal calref_s 0 pwl(0 0 10u {vddh-2.000})

@@ -4,6 +4,11 @@
 * KLU solves the extracted blocks several times faster than the sparse solver (8 against
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
+
+* The HFCS capacitors' plates float at DC behind open switches, and without a path to
+* ground the operating point did not converge. 1 Tohm on every node gives them one; it
+* draws 4 pA at vddh.
+.options rshunt=1e12
 .include tb/decoder.inc
 
 vh vddh 0 {vddh}

@@ -10,7 +10,7 @@ vel ep elpin 0
 .control
 set num_threads=1
 option method=gear reltol=1e-3
-let vdd_level = v(vdd)
+let vdd_level = @vd[dc]
 alter rrest = 1e12
 alter rcal = 1e12
 alter rforce = 1e12

@@ -9,6 +9,11 @@
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
 
+* The HFCS capacitors' plates float at DC behind open switches, and without a path to
+* ground the operating point did not converge. 1 Tohm on every node gives them one; it
+* draws 4 pA at vddh.
+.options rshunt=1e12
+
 * clock, reset, code and calref through real source impedances
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 rclk clk_s clk 1k

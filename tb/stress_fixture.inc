@@ -6,6 +6,11 @@
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
 
+* The HFCS capacitors' plates float at DC behind open switches, and without a path to
+* ground the operating point did not converge. 1 Tohm on every node gives them one; it
+* draws 4 pA at vddh.
+.options rshunt=1e12
+
 .param code_n=63
 vh vddh 0 {vddh}
 vd vdd_s 0 {vdd}
