@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID, triode, bias-temperature and inverter-delay tables for the SG13G2 devices used in Joitrim."""
+"""gm/ID, triode, switch, bias-temperature and inverter-delay tables for the SG13G2 devices used in Joitrim."""
 
 import argparse
 import csv
@@ -178,6 +178,71 @@ def delay_table(corner):
     return rows
 
 
+def switch_table(corner):
+    """On-resistance of an hv nMOS switch at small Vds, times its width, against Vgs and Vsb."""
+    process, temp, _, _ = CORNERS[corner]
+    width, length, vds = 10.0, 0.45, 0.05
+    inst = "n.xm.nsg13_hv_nmos"
+    rows = []
+    for vsb in [0.0, 0.5, 1.0, 1.5, 2.0]:
+        deck = (
+            "switch table\n" + header(process, temp)
+            + f"vg g 0 0\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+            + f"xm d g 0 b sg13_hv_nmos w={width}u l={length}u\n"
+            + ".control\n"
+            + f"save @{inst}[ids] @{inst}[cgg] @{inst}[vth]\n"
+            + f"dc vg 0.5 3.3 0.05\n"
+            + f"wrdata table.txt @{inst}[ids] @{inst}[cgg] @{inst}[vth]\n"
+            + ".endc\n.end\n"
+        )
+        with tempfile.TemporaryDirectory() as work:
+            run_deck(deck, work)
+            data = read_wrdata(Path(work) / "table.txt", 3)
+        for vg, ids, cgg, vth in data:
+            if ids < 1e-9:
+                continue
+            rows.append({
+                "corner": corner, "l_um": length, "vds": vds, "vsb": vsb,
+                "vgs": round(vg, 3), "r_on_ohm_um": vds / ids * width,
+                "cgg_ff_um": cgg / width * 1e15, "vth": vth,
+            })
+    return rows
+
+
+def hv_delay_table(corner):
+    """Fan-out-of-4 delay of an hv inverter chain on vddh, per nMOS width (pMOS twice as wide)."""
+    process, temp, _, vddh = CORNERS[corner]
+    rows = []
+    for wn in [1.0, 2.0, 4.0, 8.0]:
+        wp = 2 * wn
+        stage = lambda name, a, y, k: (
+            f"xn{name} {y} {a} 0 0 sg13_hv_nmos w={wn * k}u l=0.45u\n"
+            f"xp{name} {y} {a} vddh vddh sg13_hv_pmos w={wp * k}u l=0.4u\n"
+        )
+        deck = (
+            "hv delay table\n" + header(process, temp)
+            + f"vddh vddh 0 {vddh}\nvin in 0 pulse(0 {vddh} 1n 100p 100p 9n 20n)\n"
+            + stage("1", "in", "a", 1) + stage("2", "a", "b", 1)
+            + stage("3", "b", "c", 4) + stage("4", "c", "d", 16)
+            + ".control\ntran 2p 22n\n"
+            + f"meas tran tpf trig v(a) val={vddh / 2} rise=1 targ v(b) val={vddh / 2} fall=1\n"
+            + f"meas tran tpr trig v(a) val={vddh / 2} fall=1 targ v(b) val={vddh / 2} rise=1\n"
+            + f"meas tran tf trig v(b) val={0.9 * vddh} fall=1 targ v(b) val={0.1 * vddh} fall=1\n"
+            + f"meas tran tr trig v(b) val={0.1 * vddh} rise=1 targ v(b) val={0.9 * vddh} rise=1\n"
+            + "echo delays $&tpf $&tpr $&tf $&tr\n.endc\n.end\n"
+        )
+        with tempfile.TemporaryDirectory() as work:
+            out = run_deck(deck, work)
+        line = [l for l in out.splitlines() if l.startswith("delays ")]
+        if not line:
+            raise RuntimeError(f"hv delay table at {corner}: no measurement")
+        tpf, tpr, tf, tr = (float(v) for v in line[0].split()[1:5])
+        rows.append({"corner": corner, "wn_um": wn, "wp_um": wp,
+                     "tphl_ps": tpf * 1e12, "tplh_ps": tpr * 1e12,
+                     "tfall_ps": tf * 1e12, "trise_ps": tr * 1e12})
+    return rows
+
+
 def write_csv(path, rows):
     if not rows:
         raise RuntimeError(f"{path}: no rows")
@@ -205,10 +270,14 @@ def main():
         triode_jobs = [pool.submit(triode_table, corner) for corner in CORNERS]
         delay_jobs = [pool.submit(delay_table, corner) for corner in CORNERS]
         bias_jobs = [pool.submit(vgs_temperature_table, process) for process in ["ss", "tt", "ff"]]
+        switch_jobs = [pool.submit(switch_table, corner) for corner in CORNERS]
+        hv_delay_jobs = [pool.submit(hv_delay_table, corner) for corner in CORNERS]
         write_csv(out / "gmid.csv", [row for job in gmid_jobs for row in job.result()])
         write_csv(out / "triode.csv", [row for job in triode_jobs for row in job.result()])
         write_csv(out / "delay.csv", [row for job in delay_jobs for row in job.result()])
         write_csv(out / "bias_vgs.csv", [row for job in bias_jobs for row in job.result()])
+        write_csv(out / "switch_ron.csv", [row for job in switch_jobs for row in job.result()])
+        write_csv(out / "hv_delay.csv", [row for job in hv_delay_jobs for row in job.result()])
     print(f"tables written to {out}")
     return 0
 
