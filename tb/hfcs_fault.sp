@@ -1,4 +1,4 @@
-* Joitrim HFCS single fault: a 3 us full-scale burst through el at trim 32, then 1 ms at rest
+* Joitrim HFCS single fault: a 0.5 us full-scale burst through el at trim 32, then 1 ms at rest
 .include tb/dc_fixture.inc
 
 * electrode discharged, el at vddh
@@ -10,7 +10,7 @@ vel ep elpin 0
 
 * The rest after the burst is quiet and runs at steps up to 1 us. This source only sets a
 * time point every nanosecond through the burst, where the stage switches every 25 ns.
-vgrid grid 0 pulse(0 1 0 0.5n 0.5n 0 1n 3200)
+vgrid grid 0 pulse(0 1 0 0.5n 0.5n 0 1n 700)
 rgrid grid 0 1meg
 
 .param stuck=0
@@ -18,7 +18,8 @@ vstuck stuck_flag 0 {stuck}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+* reltol 1e-4 and trapezoidal integration, as the stage bench, for the change-overs
+option method=trap reltol=1e-4
 let vdd_level = v(vdd)
 let stuck = @vstuck[dc]
 alter rrest = 1e12
@@ -38,12 +39,12 @@ alter rforce = 1e12
 if stuck > 0.5
   alter @vcode[pulse] = [ 0 63 20n 1n 1n 2 4 ]
 else
-  alter @vcode[pulse] = [ 0 63 20n 1n 1n 3u 2 ]
+  alter @vcode[pulse] = [ 0 63 20n 1n 1n 0.5u 2 ]
 end
-alter @vhfcs[pulse] = [ 0 $&vdd_level 20n 1n 1n 3u 2 ]
+alter @vhfcs[pulse] = [ 0 $&vdd_level 20n 1n 1n 0.5u 2 ]
 save i(vel)
-tran 0.5n 1.0035m 0 1u
-meas tran m_dc avg i(vel) from=3.5u to=1.0035m
+tran 0.5n 1.0006m 0 1u
+meas tran m_dc avg i(vel) from=0.6u to=1.0006m
 let dc = -m_dc * 1e9
 echo "dc_na = $&dc"
 wrdata hfcs_fault.txt i(vel)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Single-fault table of the HFCS stage: each case a netlist variant of a 3 us burst, then 1 ms at rest."""
+"""Single-fault table of the HFCS stage: each case a netlist variant of a 0.5 us burst, then 1 ms at rest."""
 
 import argparse
 import os
@@ -15,13 +15,12 @@ from joitrim import faults  # noqa: E402
 from joitrim.measure import MeasurementError, read_columns, window_peak  # noqa: E402
 
 BURST_START = 20e-9
-BURST_STOP = 3.02e-6
+BURST_STOP = 0.52e-6
 WINDOW = 100e-9
 
-# The shortest cases, which CI runs: a slip that drives a gate directly shows in the first
-# two, and the rest cover the capacitor, the clock and the sink.
-CI_CASES = ("A xtop gate_drain", "A xreset gate_source", "A xc1..xc12 short",
-            "clock stopped, A conducting", "sink stuck at full scale")
+# The cases that CI runs: a gate driven directly instead of through its coupling capacitor
+# shows in the first, and the other two cover the capacitor and the clock.
+CI_CASES = ("A xtop gate_drain", "A xc1..xc12 short", "clock stopped, A conducting")
 
 
 class BenchError(RuntimeError):

@@ -2,7 +2,7 @@
 .include tb/sink_fixture.inc
 
 * both rails over 10 us, reset at 15 us, then the schedule
-.param t_phase=5u t_edge=10n
+.param t_phase=1u t_edge=10n
 .param t_base=15u
 .param t_cal_off={t_base+52u}
 .param t_p1_on={t_base+53u} t_p1={t_base+54u} t_p1_off={t_p1+t_phase+1u}
@@ -34,7 +34,9 @@ vt_end sched_end 0 {t_end}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
+* The stage's change-overs need reltol 1e-4: at 1e-3 the run stopped with 'timestep too
+* small'. Trapezoidal integration takes about half the time points of gear there.
+option method=trap reltol=1e-4 abstol=1e-10 chgtol=1e-16
 let t_rst = @vt_rst[dc]
 let t_phase = @vt_phase[dc]
 let t_p1 = @vt_p1[dc]

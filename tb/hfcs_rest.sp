@@ -1,4 +1,4 @@
-* Joitrim HFCS stage with a reversed electrode on el at vddh + 1.0 V, at rest, a 2 us burst, at rest
+* Joitrim HFCS stage with a reversed electrode on el at vddh + 1.0 V, at rest, a 1 us burst, at rest
 .include tb/dc_fixture.inc
 
 * electrode charged so that el starts at vddh + 1.0 V
@@ -9,20 +9,21 @@ vel ep elpin 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+* reltol 1e-4 and trapezoidal integration, as the stage bench, for the change-overs
+option method=trap reltol=1e-4
 let vdd_level = @vd[dc]
 alter rrest = 1e12
 alter rcal = 1e12
 alter rforce = 1e12
 alter vcode dc = 0
-alter @vcode[pulse] = [ 0 63 10u 1n 1n 2u 1 ]
-alter @vhfcs[pulse] = [ 0 $&vdd_level 10u 1n 1n 2u 1 ]
+alter @vcode[pulse] = [ 0 63 10u 1n 1n 1u 1 ]
+alter @vhfcs[pulse] = [ 0 $&vdd_level 10u 1n 1n 1u 1 ]
 save i(vel) v(elpin) v(xip.xstage.g)
 + v(xip.xstage.xa.gate_top) v(xip.xstage.xa.plate_top) v(xip.xstage.xa.gate_reset)
 + v(xip.xstage.xa.plate_bottom) v(xip.xstage.xa.gate_bottom) v(out)
 + v(xip.xstage.xb.gate_top) v(xip.xstage.xb.plate_top) v(xip.xstage.xb.gate_reset)
 + v(xip.xstage.xb.plate_bottom) v(xip.xstage.xb.gate_bottom) v(vddh)
-tran 1n 30u 0 5n
+tran 1n 25u 0 5n
 
 * the guard and each switch: drain-source, gate-source and gate-drain
 let v_guard = vecmax(abs(v(elpin) - v(xip.xstage.g)))
@@ -54,7 +55,7 @@ let hv_max = vecmax(terminals)
 meas tran m_el max v(elpin)
 meas tran m_g max v(xip.xstage.g)
 meas tran m_before avg i(vel) from=5u to=10u
-meas tran m_after avg i(vel) from=20u to=30u
+meas tran m_after avg i(vel) from=15u to=25u
 let before = abs(m_before) * 1e9
 let after = abs(m_after) * 1e9
 echo "el_max_v = $&m_el"
