@@ -1,8 +1,12 @@
-* Joitrim linearity: trim at code 63, then all 64 codes at the found trim
+* Joitrim linearity: trim at code 63 with its full-scale error, then all 64 codes at the
+* found trim
 .include tb/dc_fixture.inc
 
 .control
+let fs_error = 0
+let spare = 0
 .include tb/trim_search.inc
+.include tb/trim_result.inc
 
 alter vforce dc = 1.0
 save i(vforce)

@@ -1,12 +1,13 @@
 * Trim search at code 63 on the calibration resistor, as the SAR does it: the largest
 * trim whose current is at most 1.000 mA (out at or above calref). The trim is then
-* applied and the output handed to vforce.
+* applied and the output handed to vforce. trim_out keeps V(out) of the accepted trial.
 * Vectors are made before the first analysis, so they live in the const plot.
 set num_threads=1
 option method=gear reltol=1e-4
 let trim = 0
 let step = 32
 let trial = 0
+let trim_out = 0
 
 while step >= 1
   let trial = trim + step
@@ -14,6 +15,7 @@ while step >= 1
   op
   if v(out) >= v(calref)
     let trim = trial
+    let trim_out = v(out)
   end
   let step = floor(step / 2)
 end
