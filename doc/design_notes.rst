@@ -100,9 +100,20 @@ corner.
 DC operating points need gmin stepping
 --------------------------------------
 Every operating point of the whole analog top, and of the regulation loop alone, falls back
-to dynamic gmin stepping (about 3 s each), and nodesets on the latches did not change
-that. The DC benches therefore keep their operating points few: six for the trim search,
-then DC sweeps over code or trim, which continue from the previous point.
+to dynamic gmin stepping (about 900 Newton iterations, 5 to 7 s each with the extracted
+blocks), and nodesets on the latches did not change that. The first Newton run ends with
+a singular matrix and NaN node voltages, which are reported in the ladder's rppd segments.
+A DC sweep continues from the previous point when code steps, but not when trim steps. Each
+of the 64 points of the coverage sweep falls back to gmin stepping, and with the trim bits
+moved between taps in steps of 0.1 V, 52 of the 757 points still did. The DC benches
+therefore keep their operating points few, six for the trim search and one at the start of
+each code sweep, and the linearity bench reuses the accepted trial's operating point for
+the calibrated error rather than solving it again.
+
+A nodeset taken from a converged operating point does converge in 14 to 32 iterations
+(0.3 to 0.5 s). It needs the regulation amplifier's named nodes, node T, Vref, the sense
+line, iamp, ilim, out and the trim decoder's outputs, and it only holds near the trim it
+was taken at (trim 32 from a nodeset at 33 converges, 16 and 63 do not), so it is not used.
 
 Electrode discharged through the sink before the step
 -----------------------------------------------------
