@@ -33,7 +33,9 @@ vinj inj 0 dc 0 ac 1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Every operating point here fails Newton from the initial guess and ends in gmin stepping,
+* so the first Newton run is skipped (noopiter). The operating points are the same.
+option method=gear reltol=1e-4 noopiter
 let code = 1
 let pm = 0
 let worst = 360
