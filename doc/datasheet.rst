@@ -51,7 +51,12 @@ Pins
    * - out
      - analog
      - 0.6 V to vddh + 1.0 V
-     - sink output to the electrode switch matrix
+     - sink output to the electrode switch matrix in direct mode, and to the calibration
+       resistor
+   * - el
+     - analog
+     - 0 V to vddh + 1.0 V
+     - HFCS output to the electrode switch matrix, through the stage's two capacitors
    * - sense
      - analog in
      - 0.8 to 1.8 V
@@ -84,6 +89,10 @@ Pins
      - in, vdd
      - 0 to 63
      - stimulus code, used while cal_done is high
+   * - hfcs
+     - in, vdd
+     -
+     - high: stimulate through el (HFCS mode); low: through out (direct mode)
    * - cal_done
      - out, vdd
      -
@@ -98,8 +107,8 @@ Pins
      - trim found by the calibration, for test
 
 Between the two views run the comparator clock and result (cmp_clk, cmp), run and its
-read-back run_ok, the supply flags bias_ok, head_ok and vdd_ok, and the buses trim[5:0]
-and code_dac[5:0]. The analog top shifts run and cmp_clk up to vddh and the flags down to
+read-back run_ok, the supply flags bias_ok, head_ok and vdd_ok, the HFCS stage's enable
+hfcs_run, and the buses trim[5:0] and code_dac[5:0]. The analog top shifts run and cmp_clk up to vddh and the flags down to
 vdd itself, so every one of these signals is on vdd.
 
 Operating conditions
@@ -208,9 +217,10 @@ A calibration starts at every rising edge of rst_n. The controller raises run wi
 code_dac at 0 once it sees bias_ok and vdd_ok, and waits until bias_ok, head_ok, vdd_ok
 and run_ok have held together for the settle count. A range check then sets code_dac to 63
 and tries trim 63, which must sink more than 1 mA (cmp high), and trim 0, which must sink
-less (cmp low). The SAR then decides one trim bit every two clocks from the MSB: the trim
-is held for one clock and the comparator is clocked in the second, and a bit is dropped
-when cmp is high. The result is the largest trim whose full-scale current is at most
+less (cmp low), each held for one clock before the comparator is clocked in the second.
+The SAR then decides one trim bit every four clocks from the MSB: the trim is held for
+three clocks and the comparator is clocked in the fourth, and a bit is dropped when cmp is
+high. The result is the largest trim whose full-scale current is at most
 1.000 mA. After three more clocks in good condition the trim is held, cal_done rises, and
 code_dac follows code.
 
@@ -229,7 +239,7 @@ code_dac follows code.
      - 0
      - reset synchroniser
    * - settle
-     - 12, or 1024 when vdd came up after vddh
+     - 8, or 1024 when vdd came up after vddh
      - 0
      - 0
      - bias_ok, head_ok, vdd_ok and run_ok held, seen through a two-stage synchroniser
@@ -239,7 +249,7 @@ code_dac follows code.
      - 63, then 0
      - cmp high at trim 63 and low at trim 0, else cal_fail
    * - search
-     - 6 x 2
+     - 6 x 4
      - 63
      - MSB first
      - cmp high drops the bit under test
@@ -254,7 +264,7 @@ code_dac follows code.
      - result
      - cal_done high
 
-With both rails up, a calibration takes 38 clocks from the release of rst_n in the
+With both rails up, a calibration takes 46 clocks from the release of rst_n in the
 controller's testbench (design review, E5 and F7), and the ``calibration_time`` row gives
 the whole-circuit figure. The counts rest on two measured settling times, each held by a
 row with a margin of two: a trial's trim step settles at sense to a tenth of a tap within
@@ -282,6 +292,64 @@ controller drops run, which pulls the cascode gate and X low, so the leakage of 
 units no longer flows from out (``idle_current`` row). Any nonzero code raises run in the
 same instant as it reaches the DAC, and the phase then starts from that parked state, as
 the ``settling`` row's step does. cal_done stays high throughout.
+
+HFCS mode
+---------
+
+With hfcs high the electrode is connected to el, and the sink's current reaches it through
+two on-chip capacitors, C_A and C_B (101 pF each, 12 MIM tiles of 75 by 75 um). Each
+conducts for a half-period of about 25 ns while the other is discharged by its reset
+switch, so the electrode is never DC-coupled to the sink. An hv guard with its gate on
+vddh is the first device from el, and every device behind it is an nMOS in the substrate,
+so el may rise to vddh + 1.0 V between phases with no path to vddh or the substrate. Every
+switch gate is driven through a MIM of about eight times its gate capacitance and restored
+behind the capacitor, so a gate-oxide short or a shorted coupling capacitor passes no DC to
+el. Calibration always runs in direct mode on out, and the same trim serves both modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - behaviour
+   * - clock
+     - relaxation oscillator timed by an rppd resistor and a MIM, divided by two for equal
+       half-periods; T_h is 25.5 ns at tt, 30.9 ns at ss_cold and 21.1 ns at ff_hot
+       (``make blocks``, schematic)
+   * - enable
+     - the controller's hfcs_run, high while hfcs, cal_done and a nonzero code hold; the
+       clock starts within 1.4 ns and every switch opens within 1.8 ns of its edges
+   * - change-over
+     - the conduction phases overlap by about 1.4 ns (make-before-break on both sides), and
+       each capacitor's reset starts and ends about 1.5 to 2 ns clear of its conduction
+   * - at rest
+     - every switch between the capacitors and the sink open; the drivers parked at vddh/2
+   * - area
+     - 148,400 um2 of MIM in the two branches and their coupling capacitors, 85% of the
+       kit's recommended MIM per chip
+
+The stage's figures, with the run that gave each, are in the Results and in the design
+review (G1 to G5). A full 100 us phase through el is not simulated in CI, because the
+stage's change-overs cost about 10 minutes of one core per microsecond on the analog top.
+The charge of a 100 us phase is therefore a model: the direct-mode current at the trim
+times 100 us times the ratio of charge through el to that current, which the stage bench
+measures at the end of phase 1 and the start of phase 2. ``make hfcs-long`` runs the whole
+circuit with two 100 us phases at tt.
+
+Single faults
+~~~~~~~~~~~~~
+
+``make hfcs-faults`` runs every case of the single-fault table as a netlist variant
+(``joitrim/faults.py``) of a 0.5 us full-scale burst at trim 32 followed by 1 ms at rest,
+at tt and ff_hot, and writes the tables below. A case meets the table when the highest
+100 ns mean of the electrode current stays within full scale plus 5% and the DC into el
+over the 1 ms after the burst is at most 25 nA. The drivers, the clock block and every
+device before the coupling capacitors reach el only through a capacitor, so their failures
+show as a gate that is held or stopped, which the clock cases cover.
+
+CI runs three of the cases at tt (rows ``hfcs_fault_peak`` and ``hfcs_fault_dc``): the top
+switch's gate shorted to its drain, C_A shorted, and the clock stopped with A conducting.
+The whole table of 33 cases has not been run yet, so it is not given here.
 
 Output current noise
 --------------------

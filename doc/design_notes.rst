@@ -436,3 +436,51 @@ spacing and tap contacts lacked Activ enclosure. Via centres are now snapped, st
 contacts stop short of the rails, via arrays are at most 3 by 3 and the margin is wider.
 LVS then found 65 rppd against 64, because the Metal3 link that joins the two rows of the
 bottom resistor stopped 0.2 um short of its upper via. The link now covers both vias.
+
+HFCS gates hit the rating on the first edge
+-------------------------------------------
+With each driver resting low between phases, the first edge of a phase lifted a coupled
+gate by the whole swing (0.89 vddh) while g and out fell by 0.5 to 0.8 V as the current
+started, so the switches saw 3.75 to 3.95 V gate to source at ff_hot. The drivers now park
+at vddh/2 (a 1 Mohm divider) once con and rst have both been low for about 50 ns, so the
+first edge moves a gate by half the swing, and the worst is 2.88 V (block bench with an
+ideal sink).
+
+A shorted coupling capacitor reached el
+---------------------------------------
+The first cut restored the top and reset switches' gates to g, which gains about 0.2 V of
+drive because the plates sag during reset. Read case by case for the single-fault table,
+a shorted coupling capacitor then joined its driver to g through the 71 kohm restore
+resistor, and g reaches el through the guard: about 1 to 2 uA at rest, far over 25 nA.
+Each gate is now restored behind the capacitor (the top switch to the top plate, the reset
+switch to the bottom plate, the bottom switch to out), where C_A and the open bottom
+switch keep a driver off el.
+
+Operating point with the HFCS plates floating
+---------------------------------------------
+Once the stage was in the analog top, the trim search's first operating point failed in
+gmin stepping, true gmin stepping and source stepping alike. The capacitors' plates have
+no DC path but through open switches. The fixtures now set rshunt to 1 Tohm, which gives
+every node a path to ground (4 pA at vddh), and the operating point converges in the same
+time as before the stage.
+
+HFCS runs at the change-overs
+-----------------------------
+At each change-over out and X move on a time scale of tens of picoseconds, and the analog
+top then took 10 to 20 ps steps for about 4 ns, about 19 time points a nanosecond over a
+whole run and 30 ms a point, so a microsecond of switching costs about 10 minutes of one
+core. The plan's estimate was 10 ms a point and a few tens of points a half-period. With
+reltol 1e-3 the step grew across the quiet part of a half-period and the next change-over
+stopped the run with 'timestep too small' (at 1e-3 and 3e-4, gear or trapezoidal, with
+and without a smaller chgtol), so the HFCS decks keep reltol 1e-4 and use trapezoidal
+integration, which takes about half the points of gear there. The CI runs are short for
+this reason: one electrode state per stage run with 8 periods after 0.6 us, 1 us phases in
+the whole circuit and 0.5 us bursts for the single-fault cases.
+
+The HFCS stage slowed the calibration
+-------------------------------------
+With the stage on out, the calibration bench's search trial settled in 1.85 us at tt
+against 0.88 us before, over the 1.5 us row. The bottom switch's gate was restored to out
+through 95 kohm onto 4.2 pF of coupling and gate capacitance, a 0.4 us tail that out had
+to charge through the 2.00 kohm resistor after every trim step. The gate is now restored
+to the bottom plate, which the open switch keeps off out.

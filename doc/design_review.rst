@@ -6,7 +6,8 @@ the plan (rows R), and again later from a reading of the plan alone (rows S). Th
 was then read as a whole, netlists, benches, controller and sign-off run (rows D), and the
 changed calibration sequence that answers D1 and D2 got one fresh reading of its own (rows
 E). The whole circuit as built, with every row of the specification met, was read once more
-and cross-checked against runs (rows F). Each finding below is a failing case worked by hand, with no simulation. The fix is in
+and cross-checked against runs (rows F). The plan's HFCS output stage was reviewed once
+before design (rows G). Each finding below is a failing case worked by hand, with no simulation. The fix is in
 the plan or the circuit, and the last column names the run that covers it, or says plainly
 that it is not built yet. Figures come from simulations with the unit array drawn and
 extracted and the other blocks as schematics, unless a row says otherwise.
@@ -289,6 +290,70 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        b81db66, against 81.5 us before. There the range check took at most 0.196 us, a search
        trial 1.073 us and the bias 2.53 us (all at ss_cold). The calibration steps at the
        crossings are recorded below; the start-up bench was not run there.
+   * - G1
+     - critical
+     - At rest after a pulse with el at vddh, a gate-to-drain oxide short of an el-side
+       switch held at vss by its driver lets vddh drive about 1.9 mA through the electrode
+       for as long as the stage rests, and the listed fault table had no gate shorts.
+     - Every switch gate in the path is driven through a MIM of about eight times its gate
+       capacitance, with a restore resistor behind the capacitor (top switch to the top
+       plate, reset switch to the bottom plate, bottom switch to out), so neither a gate
+       short nor a shorted coupling capacitor reaches el at rest. The first cut restored
+       two gates to g, and a shorted coupling capacitor then reached el (design notes).
+       The table has gate-to-drain and gate-to-source shorts of every switch and the
+       guard.
+     - Rows ``hfcs_fault_peak`` and ``hfcs_fault_dc`` (three single-fault cases at tt,
+       ``tb/hfcs_faults.py --ci``), and the planted fault
+       ``tests/faults/hfcs_gate_direct.patch`` (a top switch driven straight from its
+       driver), which must fail ``spec:hfcs_fault_peak``. The whole table
+       (``make hfcs-faults``, 33 cases) has not been run.
+   * - G2
+     - critical
+     - A reversed electrode lifts el to vddh + 1.0 V between phases, where a pMOS or
+       transmission gate would forward-bias its drain-to-well diode past both capacitors.
+     - An hv nMOS guard with its gate on vddh is the first device from el, with nMOS only
+       behind it and no n-well on el or behind the guard; el gets the range 0 V to
+       vddh + 1.0 V.
+     - Rows ``hfcs_rest_hv`` and ``hfcs_rest_current`` (``hfcs_rest`` bench, ff_hot, the
+       stage at rest). In a run of the bench at ff_hot (``signoff sim signoff/joitrim.toml
+       hfcs_rest --corner ff_hot``, the stage as a schematic) el started at 4.60 V, g stayed
+       at 3.14 V, the highest voltage across any stage device was 2.55 V and 0.14 nA flowed
+       into el. A burst started from that state stopped the simulation with 'timestep too
+       small', so the phase-2 start is covered by the stage bench's state at -1.0 V.
+   * - G3
+     - major
+     - A gate-delay oscillator runs 1.55 times slower at ss_cold, where vddh is lowest, and
+       the ramp I T_h / C then takes all of the 0.4 V left for the stage.
+     - T_h comes from a relaxation oscillator timed by an rppd resistor and a MIM, with the
+       threshold at 3/4 of its own rail, so the ramp tracks the stage's MIM and leaves the
+       resistor's spread. The budget is taken at the longest T_h, 30.9 ns at ss_cold
+       (``make blocks``, schematic). The 200 pF option is dropped.
+     - Row ``hfcs_out_low`` (stage bench, every corner, the end of phase 1). On the stage's
+       own bench with an ideal sink at ss_cold and T_h = 32 ns the stage took 352 of the
+       400 mV (guard 11, switches 32, ramp and change-over 309), so out would sit at
+       0.648 V with el at 1.0 V.
+   * - G4
+     - major
+     - A non-overlap between the branches leaves out open for about 1 ns twice a period; X
+       collapses and the loop settles offset by 8 to 16 mV, a charge error of +1.2 to +2.5%
+       that differs by about 1% between the phases.
+     - The conduction phases overlap by about 1.4 ns (1.35 to 1.53 ns over the corners and
+       crossings, ``make blocks``), and the non-overlap is only between each capacitor's
+       conduction and its reset (1.5 to 2.2 ns).
+     - Row ``hfcs_ratio`` (stage bench, every corner, the end of phase 1 and the start of
+       phase 2) and row ``hfcs_pulse_balance`` (the whole circuit at tt).
+   * - G5
+     - major
+     - A 100 us HFCS phase at 20 to 40 MHz is 0.5 to 1 million time points, beyond CI, and
+       the charge row had no source at ss_cold and ff_hot.
+     - CI runs the stage bench at every corner with 8 periods after 0.6 us at each of two
+       states, the whole circuit at tt with two 1 us phases, and three single-fault cases.
+       The charge of a 100 us phase is the direct-mode current times 100 us times the
+       stage's ratio, labelled as model. ``make hfcs-long`` runs two 100 us phases.
+     - Row ``hfcs_phase_charge`` (model, every corner). The runs cost more than planned:
+       the analog top takes 10 to 20 ps steps at each change-over, about 10 minutes of one
+       core per microsecond of switching (design notes). ``make hfcs-long`` has not been
+       run.
 
 Recorded runs
 -------------

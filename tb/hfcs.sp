@@ -29,13 +29,14 @@ let vdd_level = v(vdd)
 let half = v(vddh) / 2
 alter rrest = 1e12
 alter rforce = 1e12
+* The operating points take each source's dc value, so code is 0 there as at t = 0.
+alter vcode dc = 0
 alter @vcode[pulse] = [ 0 63 $&t_on 1n 1n 1 2 ]
 alter @vhfcs[pulse] = [ 0 $&vdd_level $&t_on 1n 1n 1 2 ]
 save i(vel) v(out) i(vh) i(vd) v(xip.con_a)
 
-* Trapezoidal integration at the deck's reltol of 1e-4 takes about half the time points of
-* gear. At reltol 1e-3 the run stopped with 'timestep too small' at a change-over.
-option method=trap
+* reltol stays at the search's 1e-4: at 1e-3 the run stopped with 'timestep too small' at a
+* change-over, and so did trapezoidal integration at 1e-4 after about 0.65 us.
 tran 0.2n 1.1u 0 1n
 
 * a whole number of periods after the loop has settled
@@ -50,7 +51,7 @@ let q_el = -m_q / (m_last - m_first)
 let supply_hfcs = -m_vh - m_vd
 
 * direct mode at the same trim, with out held at the stage's mean level
-option method=gear
+alter vcode dc = 63
 alter @vcode[pulse] = [ 63 63 0 1n 1n 1 2 ]
 alter @vhfcs[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter vforce dc = $&m_out

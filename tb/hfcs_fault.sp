@@ -18,9 +18,9 @@ vstuck stuck_flag 0 {stuck}
 
 .control
 set num_threads=1
-* reltol 1e-4 and trapezoidal integration, as the stage bench, for the change-overs
-option method=trap reltol=1e-4
-let vdd_level = v(vdd)
+* reltol 1e-4 for the change-overs; trapezoidal integration stopped here at the first one
+option method=gear reltol=1e-4
+let vdd_level = @vd[dc]
 let stuck = @vstuck[dc]
 alter rrest = 1e12
 alter rcal = 1e12
@@ -35,7 +35,9 @@ let full = -i(vforce)
 echo "full_ma = $&full"
 alter rforce = 1e12
 
-* the burst; with the sink stuck, code stays at 63 after the clock stops
+* The burst, from code 0 at the operating point, which takes each source's dc value. With
+* the sink stuck, code stays at 63 after the clock stops.
+alter vcode dc = 0
 if stuck > 0.5
   alter @vcode[pulse] = [ 0 63 20n 1n 1n 2 4 ]
 else

@@ -34,9 +34,9 @@ vt_end sched_end 0 {t_end}
 
 .control
 set num_threads=1
-* The stage's change-overs need reltol 1e-4: at 1e-3 the run stopped with 'timestep too
-* small'. Trapezoidal integration takes about half the time points of gear there.
-option method=trap reltol=1e-4 abstol=1e-10 chgtol=1e-16
+* The sink bench's options. At reltol 1e-4 the calibration stopped with 'timestep too
+* small' at a switch of the bench's matrix.
+option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16
 let t_rst = @vt_rst[dc]
 let t_phase = @vt_phase[dc]
 let t_p1 = @vt_p1[dc]

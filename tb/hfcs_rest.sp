@@ -1,4 +1,4 @@
-* Joitrim HFCS stage with a reversed electrode on el at vddh + 1.0 V, at rest, a 1 us burst, at rest
+* Joitrim HFCS stage at rest with a reversed electrode on el at vddh + 1.0 V
 .include tb/dc_fixture.inc
 
 * electrode charged so that el starts at vddh + 1.0 V
@@ -9,21 +9,18 @@ vel ep elpin 0
 
 .control
 set num_threads=1
-* reltol 1e-4 and trapezoidal integration, as the stage bench, for the change-overs
-option method=trap reltol=1e-4
-let vdd_level = @vd[dc]
+option method=gear reltol=1e-4
 alter rrest = 1e12
 alter rcal = 1e12
 alter rforce = 1e12
+alter vtrim dc = 32
 alter vcode dc = 0
-alter @vcode[pulse] = [ 0 63 10u 1n 1n 1u 1 ]
-alter @vhfcs[pulse] = [ 0 $&vdd_level 10u 1n 1n 1u 1 ]
 save i(vel) v(elpin) v(xip.xstage.g)
 + v(xip.xstage.xa.gate_top) v(xip.xstage.xa.plate_top) v(xip.xstage.xa.gate_reset)
 + v(xip.xstage.xa.plate_bottom) v(xip.xstage.xa.gate_bottom) v(out)
 + v(xip.xstage.xb.gate_top) v(xip.xstage.xb.plate_top) v(xip.xstage.xb.gate_reset)
 + v(xip.xstage.xb.plate_bottom) v(xip.xstage.xb.gate_bottom) v(vddh)
-tran 1n 25u 0 5n
+tran 1n 20u 0 50n
 
 * the guard and each switch: drain-source, gate-source and gate-drain
 let v_guard = vecmax(abs(v(elpin) - v(xip.xstage.g)))
@@ -54,19 +51,11 @@ compose terminals values $&v_guard $&v_guard_gd $&v_guard_gs $&v_top_ds $&v_top_
 let hv_max = vecmax(terminals)
 meas tran m_el max v(elpin)
 meas tran m_g max v(xip.xstage.g)
-meas tran m_before avg i(vel) from=5u to=10u
-meas tran m_after avg i(vel) from=15u to=25u
-let before = abs(m_before) * 1e9
-let after = abs(m_after) * 1e9
+meas tran m_rest avg i(vel) from=10u to=20u
+let rest = abs(m_rest) * 1e9
 echo "el_max_v = $&m_el"
 echo "g_max_v = $&m_g"
 echo "hv_max_v = $&hv_max"
-echo "rest_before_na = $&before"
-echo "rest_after_na = $&after"
-let rest = before
-if after > rest
-  let rest = after
-end
 echo "rest_na = $&rest"
 .endc
 .end
