@@ -302,9 +302,8 @@ conducts for a half-period of about 25 ns while the other is discharged by its r
 switch, so the electrode is never DC-coupled to the sink. An hv guard with its gate on
 vddh is the first device from el, and every device behind it is an nMOS in the substrate,
 so el may rise to vddh + 1.0 V between phases with no path to vddh or the substrate. Every
-switch gate is driven through a MIM of about eight times its gate capacitance and restored
-behind the capacitor, so a gate-oxide short or a shorted coupling capacitor passes no DC to
-el. Calibration always runs in direct mode on out, and the same trim serves both modes.
+switch gate is driven through a MIM of about eight times its gate capacitance, so a
+gate-oxide short passes no DC to el. Calibration always runs in direct mode on out, and the same trim serves both modes.
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +327,19 @@ el. Calibration always runs in direct mode on out, and the same trim serves both
      - 148,400 um2 of MIM in the two branches and their coupling capacitors, 85% of the
        kit's recommended MIM per chip
 
-The stage's figures, with the run that gave each, are in the Results and in the design
-review (G1 to G5). A full 100 us phase through el is not simulated in CI, because the
-stage's change-overs cost about 10 minutes of one core per microsecond on the analog top.
-The charge of a 100 us phase is therefore a model: the direct-mode current at the trim
-times 100 us times the ratio of charge through el to that current, which the stage bench
-measures at the end of phase 1 and the start of phase 2. ``make hfcs-long`` runs the whole
-circuit with two 100 us phases at tt.
+The stage has been simulated on its own, with bench phases and an ideal 1 mA sink
+(``tb/hfcs_switches.sp``): at ss_cold with T_h = 32 ns it takes 352 of the 400 mV left for
+it at the end of a phase, the charge through el equals the charge into out within 0.03%,
+and no gate sees more than 2.9 V (design review G3 and G4). These figures come from the
+stage with every gate restored as drawn now except the bottom switch, which was restored
+to out then. With el at vddh + 1.0 V and the
+stage at rest at ff_hot, g stays at 3.14 V, the highest voltage across a stage device is
+2.55 V, and 0.14 nA flows into el (``hfcs_rest`` bench). On the whole analog top, the
+stage's transients still stop with 'timestep too small' within the first microsecond of
+switching, so the charge of a phase through el, its ratio to direct mode and the supply
+current in HFCS mode have no figures yet (``signoff/pending``). The plan for them is in
+``review/hfcs.toml``: the charge of a 100 us phase as the direct-mode current times 100 us
+times the ratio measured at the end of phase 1 and the start of phase 2, labelled as model.
 
 Single faults
 ~~~~~~~~~~~~~
@@ -347,9 +352,11 @@ over the 1 ms after the burst is at most 25 nA. The drivers, the clock block and
 device before the coupling capacitors reach el only through a capacitor, so their failures
 show as a gate that is held or stopped, which the clock cases cover.
 
-CI runs three of the cases at tt (rows ``hfcs_fault_peak`` and ``hfcs_fault_dc``): the top
-switch's gate shorted to its drain, C_A shorted, and the clock stopped with A conducting.
-The whole table of 33 cases has not been run yet, so it is not given here.
+The table has not been run yet, for the reason above, so it is not given here. The cases
+were read against the netlist instead, device by device. Every one of them leaves a
+capacitor or an open switch between el and any rail at rest except one: the top switch's
+coupling capacitor shorted joins its driver to g through the 71 kohm restore resistor, and
+g reaches el through the guard, about 1 to 2 uA (design review G1).
 
 Output current noise
 --------------------

@@ -452,9 +452,12 @@ The first cut restored the top and reset switches' gates to g, which gains about
 drive because the plates sag during reset. Read case by case for the single-fault table,
 a shorted coupling capacitor then joined its driver to g through the 71 kohm restore
 resistor, and g reaches el through the guard: about 1 to 2 uA at rest, far over 25 nA.
-Each gate is now restored behind the capacitor (the top switch to the top plate, the reset
-switch to the bottom plate, the bottom switch to out), where C_A and the open bottom
-switch keep a driver off el.
+The reset switch's gate is now restored to the bottom plate, where C_A and the open bottom
+switch keep a driver off el. Restoring the top switch to the top plate as well cost far
+more than the 0.2 V estimated: on the stage's own bench at ss_cold with T_h = 32 ns it
+dropped 99 mV at 1 mA against 17 mV, and the stage took 430 mV against the 400 mV allowed.
+So the top switch is still restored to g, and its coupling capacitor shorted is a known
+single-fault miss until the switch is widened or given a clamp that restores its gate.
 
 Operating point with the HFCS plates floating
 ---------------------------------------------

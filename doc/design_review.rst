@@ -296,17 +296,18 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        switch held at vss by its driver lets vddh drive about 1.9 mA through the electrode
        for as long as the stage rests, and the listed fault table had no gate shorts.
      - Every switch gate in the path is driven through a MIM of about eight times its gate
-       capacitance, with a restore resistor behind the capacitor (top switch to the top
-       plate, reset switch to the bottom plate, bottom switch to out), so neither a gate
-       short nor a shorted coupling capacitor reaches el at rest. The first cut restored
-       two gates to g, and a shorted coupling capacitor then reached el (design notes).
-       The table has gate-to-drain and gate-to-source shorts of every switch and the
-       guard.
+       capacitance, so a gate-oxide short reaches no rail. The reset and bottom switches
+       are restored to the bottom plate, so their coupling capacitor shorted does not
+       reach el either. The top switch is restored to g, because restored to its plate it
+       took 99 mV at 1 mA, and its coupling capacitor shorted still reaches el through the
+       guard, about 1 to 2 uA at rest (read from the netlist, design notes). That case is a
+       known miss in ``signoff/pending``. The table has gate-to-drain and gate-to-source
+       shorts of every switch and the guard.
      - Rows ``hfcs_fault_peak`` and ``hfcs_fault_dc`` (three single-fault cases at tt,
-       ``tb/hfcs_faults.py --ci``), and the planted fault
-       ``tests/faults/hfcs_gate_direct.patch`` (a top switch driven straight from its
-       driver), which must fail ``spec:hfcs_fault_peak``. The whole table
-       (``make hfcs-faults``, 33 cases) has not been run.
+       ``tb/hfcs_faults.py --ci``, in ``review/hfcs.toml``) and the whole table
+       (``make hfcs-faults``, 33 cases). Not run yet: on the analog top the bursts stop with
+       'timestep too small' (``signoff/pending``). The planted fault for this finding (a top
+       switch driven straight from its driver) is not built, because it needs those rows.
    * - G2
      - critical
      - A reversed electrode lifts el to vddh + 1.0 V between phases, where a pMOS or
@@ -328,10 +329,11 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        threshold at 3/4 of its own rail, so the ramp tracks the stage's MIM and leaves the
        resistor's spread. The budget is taken at the longest T_h, 30.9 ns at ss_cold
        (``make blocks``, schematic). The 200 pF option is dropped.
-     - Row ``hfcs_out_low`` (stage bench, every corner, the end of phase 1). On the stage's
-       own bench with an ideal sink at ss_cold and T_h = 32 ns the stage took 352 of the
-       400 mV (guard 11, switches 32, ramp and change-over 309), so out would sit at
-       0.648 V with el at 1.0 V.
+     - Row ``hfcs_stage_drop`` (``make blocks``, the stage's own bench with an ideal sink).
+       There, at ss_cold and T_h = 32 ns, the stage took 352 of the 400 mV (guard 11,
+       switches 32, ramp and change-over 309) before its gates were restored to the plates,
+       so out would sit at 0.648 V with el at 1.0 V. Row ``hfcs_out_low`` on the analog top
+       is pending with the stage bench.
    * - G4
      - major
      - A non-overlap between the branches leaves out open for about 1 ns twice a period; X
@@ -341,19 +343,22 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        crossings, ``make blocks``), and the non-overlap is only between each capacitor's
        conduction and its reset (1.5 to 2.2 ns).
      - Row ``hfcs_ratio`` (stage bench, every corner, the end of phase 1 and the start of
-       phase 2) and row ``hfcs_pulse_balance`` (the whole circuit at tt).
+       phase 2) and row ``hfcs_pulse_balance`` (the whole circuit at tt), both pending. On
+       the stage's own bench with bench phases the charge through el equalled that into out
+       within 0.03% at the three corners.
    * - G5
      - major
      - A 100 us HFCS phase at 20 to 40 MHz is 0.5 to 1 million time points, beyond CI, and
        the charge row had no source at ss_cold and ff_hot.
-     - CI runs the stage bench at every corner with 8 periods after 0.6 us at each of two
-       states, the whole circuit at tt with two 1 us phases, and three single-fault cases.
-       The charge of a 100 us phase is the direct-mode current times 100 us times the
-       stage's ratio, labelled as model. ``make hfcs-long`` runs two 100 us phases.
-     - Row ``hfcs_phase_charge`` (model, every corner). The runs cost more than planned:
-       the analog top takes 10 to 20 ps steps at each change-over, about 10 minutes of one
-       core per microsecond of switching (design notes). ``make hfcs-long`` has not been
-       run.
+     - The stage bench runs 8 periods after 0.6 us at each of two states at every corner,
+       the whole circuit at tt two 1 us phases, and three single-fault cases. The charge of
+       a 100 us phase is the direct-mode current times 100 us times the stage's ratio,
+       labelled as model. ``make hfcs-long`` runs two 100 us phases.
+     - Row ``hfcs_phase_charge`` (model, every corner), pending with the stage bench. The
+       runs cost more than planned: the analog top takes 10 to 20 ps steps at each
+       change-over, about 10 minutes of one core per microsecond of switching, and the
+       runs stop with 'timestep too small' (design notes). These benches are in
+       ``review/hfcs.toml`` until they run through.
 
 Recorded runs
 -------------

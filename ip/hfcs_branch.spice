@@ -41,13 +41,14 @@ xcouple_bottom gate_bottom drive_bottom cap_cmim w=50u l=50u $ 3.8 pF
 xcouple_reset gate_reset drive_reset cap_cmim w=29u l=29u $ 1.3 pF
 
 * Gate restore, about 0.4 us on coupling plus gate capacitance (0.55 us at ss_cold)
-* Each gate is restored to a plate: the top switch to the top plate, the reset and bottom
-* switches to the bottom plate. A shorted coupling capacitor then puts its driver onto a
-* plate, which C_A and the open bottom switch keep off el at rest. Restored to g, the top
-* switch would gain about 0.2 V of drive, but that short would reach el through the guard.
-* Restored to out, the bottom switch's 95 kohm and 4.2 pF slowed the calibration's settling
-* on the 2.00 kohm resistor by about 1 us.
-xrestore_top gate_top plate_top vss rhigh w=0.5u l=22u $ 71 kohm on 5.6 pF
+* The reset and bottom switches are restored to the bottom plate, so a shorted coupling
+* capacitor puts their driver onto a plate, which C_A and the open bottom switch keep off el
+* at rest. Restored to out, the bottom switch's 95 kohm and 4.2 pF slowed the calibration's
+* settling on the 2.00 kohm resistor by about 1 us. The top switch is restored to g, which
+* stays put while the plates sag during reset: restored to the top plate it dropped 99 mV
+* at 1 mA (ss_cold), against 17 mV. A shorted top coupling capacitor therefore still reaches
+* el through the guard.
+xrestore_top gate_top g vss rhigh w=0.5u l=22u $ 71 kohm on 5.6 pF
 xrestore_bottom gate_bottom plate_bottom vss rhigh w=0.5u l=29u $ 95 kohm on 4.2 pF
 xrestore_reset gate_reset plate_bottom vss rhigh w=0.5u l=88u $ 290 kohm on 1.4 pF
 

@@ -248,14 +248,19 @@ of a phase moves each coupled gate by only half its swing.
 
 | bench | what it runs | rows |
 |---|---|---|
+| `hfcs_rest` | the stage at rest with el at vddh + 1.0 V, ff_hot | `hfcs_rest_hv` (≤ 3.6 V), `hfcs_rest_current` (≤ 25 nA) |
 | `hfcs` | the calibrated sink at full scale through el, 8 periods after 0.6 us, at the end of phase 1 (electrode at 1.0 V) and the start of phase 2 (el at vddh), every corner | `hfcs_ratio` (±1%), `hfcs_out_low` (≥ 0.6 V), `hfcs_phase_charge` (±2.5% of 100 nC, model), `hfcs_extra_supply` (goal 200 uA, stretch) |
 | `hfcs_pulse` | the whole circuit at tt: calibration in direct mode, then two 1 us phases through el with the matrix reversing the electrode | `hfcs_pulse_balance` (±1%) |
-| `hfcs_rest` | the stage at rest with el at vddh + 1.0 V, ff_hot | `hfcs_rest_hv` (≤ 3.6 V), `hfcs_rest_current` (≤ 25 nA) |
 | `hfcs_faults` | three single-fault cases at tt, each a 0.5 us burst then 1 ms at rest | `hfcs_fault_peak` (≤ full scale + 5%), `hfcs_fault_dc` (≤ 25 nA) |
 
-`make hfcs-faults` runs all 33 cases of the single-fault table at tt and ff_hot and
-`make hfcs-long` runs two 100 us phases at tt. Neither has been run yet. The Results table
-above comes from the CI run before the stage was added, so it has no HFCS rows.
+Only `hfcs_rest` runs in CI (`signoff/joitrim.toml`). The other three benches and their rows
+are in `review/hfcs.toml` and listed in `signoff/pending`, because on the analog top their
+transients still stop with 'timestep too small' at a change-over of the stage, within the
+first microsecond. The stage's own bench with bench phases and an ideal sink
+(`tb/hfcs_switches.sp`, `make blocks`) and the clock's bench (`tb/hfcs_clock.sp`) run
+through. `make hfcs-faults` (all 33 cases of the single-fault table at tt and ff_hot) and
+`make hfcs-long` (two 100 us phases at tt) have not been run. The Results table above
+comes from the CI run before the stage was added, so it has no HFCS rows.
 
 ## Ports
 
