@@ -330,9 +330,10 @@ gate-oxide short passes no DC to el. Calibration always runs in direct mode on o
 The stage has been simulated on its own, with bench phases and an ideal 1 mA sink
 (``tb/hfcs_switches.sp``): at ss_cold with T_h = 32 ns it takes 352 of the 400 mV left for
 it at the end of a phase, the charge through el equals the charge into out within 0.03%,
-and no gate sees more than 2.9 V (design review G3 and G4). These figures come from the
-stage with every gate restored as drawn now except the bottom switch, which was restored
-to out then. With el at vddh + 1.0 V and the
+and no gate sees more than 2.9 V at the three corners (design review G3 and G4). The
+headroom figure comes from the stage as drawn now; the charge and gate figures come from
+its first cut, whose bottom switch was restored to out. As drawn now, the reset switch's
+gate-to-drain voltage reaches 3.2 V at ss_cold. With el at vddh + 1.0 V and the
 stage at rest at ff_hot, g stays at 3.14 V, the highest voltage across a stage device is
 2.55 V, and 0.14 nA flows into el (``hfcs_rest`` bench). On the whole analog top, the
 stage's transients still stop with 'timestep too small' within the first microsecond of

@@ -463,9 +463,11 @@ Operating point with the HFCS plates floating
 ---------------------------------------------
 Once the stage was in the analog top, the trim search's first operating point failed in
 gmin stepping, true gmin stepping and source stepping alike. The capacitors' plates have
-no DC path but through open switches. The fixtures now set rshunt to 1 Tohm, which gives
-every node a path to ground (4 pA at vddh), and the operating point converges in the same
-time as before the stage.
+no DC path but through open switches. The fixtures now set rshunt, a resistor from every
+node to ground. At 1 Tohm (4 pA at vddh) the operating point converged at tt, but at trim 0
+at ss_cold it still failed and fell back to a transient operating point that had not
+finished after 20 minutes, so the shunt is 100 Gohm (40 pA at vddh, 0.02 nA on out at
+2 V), which converged there.
 
 HFCS runs at the change-overs
 -----------------------------

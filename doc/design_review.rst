@@ -330,10 +330,10 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        resistor's spread. The budget is taken at the longest T_h, 30.9 ns at ss_cold
        (``make blocks``, schematic). The 200 pF option is dropped.
      - Row ``hfcs_stage_drop`` (``make blocks``, the stage's own bench with an ideal sink).
-       There, at ss_cold and T_h = 32 ns, the stage took 352 of the 400 mV (guard 11,
-       switches 32, ramp and change-over 309) before its gates were restored to the plates,
-       so out would sit at 0.648 V with el at 1.0 V. Row ``hfcs_out_low`` on the analog top
-       is pending with the stage bench.
+       In ``signoff sim review/blocks.toml hfcs_switches --corner ss_cold --at th=32n``,
+       with the gates restored as drawn now, the stage took 352 of the 400 mV (guard 11,
+       switches 39, ramp and change-over 302), so out would sit at 0.648 V with el at
+       1.0 V. Row ``hfcs_out_low`` on the analog top is pending with the stage bench.
    * - G4
      - major
      - A non-overlap between the branches leaves out open for about 1 ns twice a period; X
