@@ -466,8 +466,10 @@ gmin stepping, true gmin stepping and source stepping alike. The capacitors' pla
 no DC path but through open switches. The fixtures now set rshunt, a resistor from every
 node to ground. At 1 Tohm (4 pA at vddh) the operating point converged at tt, but at trim 0
 at ss_cold it still failed and fell back to a transient operating point that had not
-finished after 20 minutes, so the shunt is 100 Gohm (40 pA at vddh, 0.02 nA on out at
-2 V), which converged there.
+finished after 20 minutes. At 100 Gohm that case converged, but in the CI run the first
+trial of mismatch sample 8 at ss_cold failed the same way, so the shunt is now 10 Gohm
+(0.33 nA at vddh, 0.2 nA on out at 2 V), which converged there. The shunt moves V(out) on
+the 2.00 kohm resistor by about 1.3 mV against 100 Gohm, a full-scale shift near 0.07%.
 
 HFCS runs at the change-overs
 -----------------------------

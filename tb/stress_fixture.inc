@@ -7,9 +7,9 @@
 .options klu
 
 * The HFCS capacitors' plates float at DC behind open switches, and without a path to
-* ground the operating point did not converge. 100 Gohm on every node gives them one (40 pA
-* at vddh); with 1 Tohm the operating point at trim 0 still failed at ss_cold.
-.options rshunt=1e11
+* ground the operating point did not converge. 10 Gohm on every node gives them one (0.33 nA
+* at vddh); with 100 Gohm a mismatch sample at ss_cold still failed.
+.options rshunt=1e10
 
 .param code_n=63
 vh vddh 0 {vddh}
