@@ -320,7 +320,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        hfcs_rest --corner ff_hot``, the stage as a schematic) el started at 4.60 V, g stayed
        at 3.14 V, the highest voltage across any stage device was 2.55 V and 0.14 nA flowed
        into el. A burst started from that state stopped the simulation with 'timestep too
-       small', so the phase-2 start is covered by the stage bench's state at -1.0 V.
+       small', so the phase-2 start is left to the stage bench's state at -1.0 V, which is
+       pending.
    * - G3
      - major
      - A gate-delay oscillator runs 1.55 times slower at ss_cold, where vddh is lowest, and

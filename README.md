@@ -131,8 +131,12 @@ signoff/unit_array.toml`.
 | faults | `signoff run signoff/joitrim.toml`, `signoff run signoff/cascode.toml`, `signoff run signoff/reg_amp.toml`, `signoff run signoff/trim_ladder.toml`, `signoff run signoff/unit_array.toml` | sar_bit_level (signoff/joitrim.toml) pass; cascode_gate_load (signoff/joitrim.toml) pass; replica_doubled (signoff/joitrim.toml) pass; startup_gate (signoff/joitrim.toml) pass; limiter_bias_low (signoff/joitrim.toml) pass; cascode_gate_via (signoff/cascode.toml) pass; reg_amp_pair_finger (signoff/reg_amp.toml) pass; trim_ladder_bridged_segment (signoff/trim_ladder.toml) pass; unit_moved (signoff/unit_array.toml) pass |
 <!-- end of status -->
 
-`signoff/pending` is empty: every row, cell and fault that the configurations list is built,
-and the tables above say what the named run measured. The planted start-up fault, which
+The tables above say what the named run measured, before the HFCS stage was added.
+`signoff/pending` now lists the HFCS stage's open items: the stage bench, the whole-circuit
+HFCS run and the single-fault cases, whose transients on the analog top do not yet run
+through (they are in `review/hfcs.toml`, outside CI), the single-fault table and the
+planted fault that would use them, and one single-fault case that misses by reading the
+netlist (a shorted coupling capacitor of the top switch). The planted start-up fault, which
 leaves the bias core dead, is caught by the `bias_point` row, because the start-up bench
 prints the bias operating point even when it refuses a run's settling time.
 
@@ -297,6 +301,8 @@ make review-ramps  # the sink with other rail orders and ramps at the three corn
 make blocks        # comparator, level shifter and HFCS clock benches at the three corners
 make crossings     # each block's shortest bench at the crossings of the ranges
 make layout-png    # the pictures of the drawn blocks in doc/
+make hfcs-faults   # every case of the HFCS single-fault table at tt and ff_hot (not run yet)
+make hfcs-long     # the whole circuit with two 100 us HFCS phases at tt (not run yet)
 make flow          # the controller through OpenROAD: route violations, setup and hold slack
 make datasheet     # the datasheet's plots in doc/plots, from benches at tt (about 10 minutes)
 make datasheet-tables COMMIT=abc1234  # the datasheet's tables and the README's results and status
