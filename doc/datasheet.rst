@@ -53,10 +53,6 @@ Pins
      - 0.6 V to vddh + 1.0 V
      - sink output to the electrode switch matrix in direct mode, and to the calibration
        resistor
-   * - el
-     - analog
-     - 0 V to vddh + 1.0 V
-     - HFCS output to the electrode switch matrix, through the stage's two capacitors
    * - sense
      - analog in
      - 0.8 to 1.8 V
@@ -92,7 +88,8 @@ Pins
    * - hfcs
      - in, vdd
      -
-     - high: stimulate through el (HFCS mode); low: through out (direct mode)
+     - HFCS mode select; the controller raises hfcs_run with it, but the stage is not yet
+       in the analog top, so out stays the output
    * - cal_done
      - out, vdd
      -
@@ -296,7 +293,9 @@ the ``settling`` row's step does. cal_done stays high throughout.
 HFCS mode
 ---------
 
-With hfcs high the electrode is connected to el, and the sink's current reaches it through
+The HFCS output stage is designed and benched as blocks but is not yet part of the analog
+top, for the reasons at the end of this section. Once it is, with hfcs high the electrode
+will be connected to el, and the sink's current will reach it through
 two on-chip capacitors, C_A and C_B (101 pF each, 12 MIM tiles of 75 by 75 um). Each
 conducts for a half-period of about 25 ns while the other is discharged by its reset
 switch, so the electrode is never DC-coupled to the sink. An hv guard with its gate on
@@ -334,11 +333,13 @@ and no gate sees more than 2.9 V at the three corners (design review G3 and G4).
 headroom figure comes from the stage as drawn now; the charge and gate figures come from
 its first cut, whose bottom switch was restored to out. As drawn now, the reset switch's
 gate-to-drain voltage reaches 3.2 V at ss_cold. With el at vddh + 1.0 V and the
-stage at rest at ff_hot, g stays at 3.14 V, the highest voltage across a stage device is
-2.55 V, and 0.14 nA flows into el (``hfcs_rest`` bench). On the whole analog top, the
-stage's transients still stop with 'timestep too small' within the first microsecond of
-switching, so the charge of a phase through el, its ratio to direct mode and the supply
-current in HFCS mode have no figures yet (``signoff/pending``). The plan for them is in
+stage at rest at ff_hot, g stayed at 3.14 V, the highest voltage across a stage device was
+2.55 V, and 0.14 nA flowed into el (``hfcs_rest`` bench, run while the stage was in the
+analog top). In the analog top the stage's transients stopped with 'timestep too small'
+within the first microsecond of switching, and some operating points of the DC benches
+failed at ss_cold, so the stage was taken out again. The charge of a phase through el, its
+ratio to direct mode and the supply current in HFCS mode have no figures yet
+(``signoff/pending``). The plan for them is in
 ``review/hfcs.toml``: the charge of a 100 us phase as the direct-mode current times 100 us
 times the ratio measured at the end of phase 1 and the start of phase 2, labelled as model.
 

@@ -491,3 +491,13 @@ against 0.88 us before, over the 1.5 us row. The bottom switch's gate was restor
 through 95 kohm onto 4.2 pF of coupling and gate capacitance, a 0.4 us tail that out had
 to charge through the 2.00 kohm resistor after every trim step. The gate is now restored
 to the bottom plate, which the open switch keeps off out.
+
+The HFCS stage taken out of the analog top
+------------------------------------------
+With the stage between el and out and the 10 Gohm shunt, a CI run still had four mismatch
+samples of the linearity bench at ss_cold whose operating point failed into a transient
+operating point, and one sample that calibrated to -32.9%. The shunt had also moved the
+sink's full-scale error at tt from -0.91% to -0.97%. The stage is therefore out of
+``joitrim_analog`` again, with its pins, and the fixtures are back to their form without
+it. Its benches wait in ``review/hfcs.toml`` for a stage whose plates have a DC path that
+does not reach el, or for an operating point that starts from a known state of the plates.

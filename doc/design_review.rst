@@ -316,8 +316,10 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        behind it and no n-well on el or behind the guard; el gets the range 0 V to
        vddh + 1.0 V.
      - Rows ``hfcs_rest_hv`` and ``hfcs_rest_current`` (``hfcs_rest`` bench, ff_hot, the
-       stage at rest). In a run of the bench at ff_hot (``signoff sim signoff/joitrim.toml
-       hfcs_rest --corner ff_hot``, the stage as a schematic) el started at 4.60 V, g stayed
+       stage at rest), in ``review/hfcs.toml`` while the stage is out of the analog top. In
+       a run of the bench at ff_hot with the stage in the analog top (``signoff sim
+       signoff/joitrim.toml hfcs_rest --corner ff_hot``, the stage as a schematic, commit
+       aee6e5e) el started at 4.60 V, g stayed
        at 3.14 V, the highest voltage across any stage device was 2.55 V and 0.14 nA flowed
        into el. A burst started from that state stopped the simulation with 'timestep too
        small', so the phase-2 start is left to the stage bench's state at -1.0 V, which is

@@ -1,9 +1,8 @@
 * joitrim_analog: analog top with estimated wire loads
 .include joitrim_loop.spice
-.include hfcs_switches.spice
 
-.subckt joitrim_analog out el sense calref trim0 trim1 trim2 trim3 trim4 trim5
-+ code0 code1 code2 code3 code4 code5 cmp_clk run hfcs cmp bias_ok head_ok vdd_ok run_ok vddh vdd vss
+.subckt joitrim_analog out sense calref trim0 trim1 trim2 trim3 trim4 trim5
++ code0 code1 code2 code3 code4 code5 cmp_clk run cmp bias_ok head_ok vdd_ok run_ok vddh vdd vss
 
 xloop out vref xs xs iamp ilim t code0 code1 code2 code3 code4 code5 run_h ok_h vddh vdd vss joitrim_loop
 xbias t iamp ilim calref vdd ok_h head_h vok_h vddh vss bias_gen
@@ -22,10 +21,6 @@ xdown_vok vok_h vdd_ok vdd vss level_down
 * this vdd, whatever the rail order.
 xdown_run run_h run_ok vdd vss level_down
 
-* HFCS output stage between el and out
-xclock hfcs con_a rst_a con_b rst_b vdd vddh vss hfcs_clock
-xstage el out con_a rst_a con_b rst_b vddh vss hfcs_switches
-
 * wire loads
 xcw1 vref vss cparasitic c=20f
 xcw2 sense vss cparasitic c=50f
@@ -37,9 +32,5 @@ xcw7 cmp_h vss cparasitic c=10f
 xcw8 ok_h vss cparasitic c=10f
 xcw9 head_h vss cparasitic c=10f
 xcw10 vok_h vss cparasitic c=10f
-xcw11 con_a vss cparasitic c=20f
-xcw12 rst_a vss cparasitic c=20f
-xcw13 con_b vss cparasitic c=20f
-xcw14 rst_b vss cparasitic c=20f
 
 .ends joitrim_analog

@@ -4,11 +4,6 @@
 * KLU, as in the fixtures, for the extracted blocks
 .options klu
 
-* The HFCS capacitors' plates float at DC behind open switches, and without a path to
-* ground the operating point did not converge. 10 Gohm on every node gives them one (0.33 nA
-* at vddh); with 100 Gohm a mismatch sample at ss_cold still failed.
-.options rshunt=1e10
-
 vh vddh 0 pwl(0 0 10u {vddh})
 vd vdd 0 pwl(0 0 40u 0 50u {vdd})
 vcal calref_s 0 pwl(0 0 10u {vddh-2.000})
@@ -17,8 +12,7 @@ rsense vddh sense 2.00k
 rel sense out 1k
 
 * every logic input low, as an unpowered logic domain leaves it
-xip out elpin sense calref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp bias_ok head_ok vdd_ok run_ok vddh vdd 0 joitrim_analog
-rrest elpin vddh 10meg
+xip out sense calref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp bias_ok head_ok vdd_ok run_ok vddh vdd 0 joitrim_analog
 ccmp cmp 0 5f
 cok bias_ok 0 5f
 chead head_ok 0 5f

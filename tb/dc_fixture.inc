@@ -4,11 +4,6 @@
 * KLU solves the extracted blocks several times faster than the sparse solver (8 against
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
-
-* The HFCS capacitors' plates float at DC behind open switches, and without a path to
-* ground the operating point did not converge. 10 Gohm on every node gives them one (0.33 nA
-* at vddh); with 100 Gohm a mismatch sample at ss_cold still failed.
-.options rshunt=1e10
 .include tb/decoder.inc
 
 vh vddh 0 {vddh}
@@ -24,13 +19,8 @@ vforce force 0 1.0
 
 vrun run_s 0 {vdd}
 vclk clk_s 0 0
-vhfcs hfcs_s 0 0
 rrun run_s run 1k
 rclk clk_s clk 1k
-rhfcs hfcs_s hfcs 1k
-
-* el at rest, returned to vddh by the electrode
-rrest elpin vddh 10meg
 
 * trim and code as numbers
 vtrim trim_n 0 0
@@ -38,8 +28,8 @@ xtrim trim_n t0 t1 t2 t3 t4 t5 decoder level={vdd}
 vcode code_n 0 63
 xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 
-xip out elpin out calref t0 t1 t2 t3 t4 t5 c0 c1 c2 c3 c4 c5 clk run hfcs cmp bias_ok head_ok vdd_ok
-+ run_ok vddh vdd 0 joitrim_analog
+xip out out calref t0 t1 t2 t3 t4 t5 c0 c1 c2 c3 c4 c5 clk run cmp bias_ok head_ok vdd_ok run_ok
++ vddh vdd 0 joitrim_analog
 ccmp cmp 0 5f
 cok bias_ok 0 5f
 chead head_ok 0 5f

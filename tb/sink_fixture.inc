@@ -1,18 +1,13 @@
 * Fixture for the whole-circuit transients: the IP with its controller, the calibration
 * resistor, the switch matrix and the electrode. The deck supplies the rails (vddh, vdd),
-* the reset (rst_s), calref_s, the code (code_s), the mode (hfcs_s), the matrix controls
-* (s_cal, s_p1, s_p2) and the matrix's output pin (m to o for out, or to el).
+* the reset (rst_s), calref_s, the code (code_s), the controller's mode input (hfcs_s), the
+* matrix controls (s_cal, s_p1, s_p2) and the matrix's output node m, joined to o.
 .include ip/joitrim_analog.spice
 .include rtl/joitrim_ctrl_cosim.spice
 
 * KLU solves the extracted blocks several times faster than the sparse solver (8 against
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
-
-* The HFCS capacitors' plates float at DC behind open switches, and without a path to
-* ground the operating point did not converge. 10 Gohm on every node gives them one (0.33 nA
-* at vddh); with 100 Gohm a mismatch sample at ss_cold still failed.
-.options rshunt=1e10
 
 * clock, reset, code and calref through real source impedances
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
@@ -27,14 +22,15 @@ ccode code 0 5f
 chfcs hfcs 0 5f
 
 * the IP: analog top and controller
-xip out el sense calref trim0 trim1 trim2 trim3 trim4 trim5
-+ code_dac0 code_dac1 code_dac2 code_dac3 code_dac4 code_dac5 cmp_clk run hfcs_run cmp bias_ok head_ok
-+ vdd_ok run_ok vddh vdd 0 joitrim_analog
+xip out sense calref trim0 trim1 trim2 trim3 trim4 trim5
++ code_dac0 code_dac1 code_dac2 code_dac3 code_dac4 code_dac5 cmp_clk run cmp bias_ok head_ok vdd_ok run_ok
++ vddh vdd 0 joitrim_analog
 xctrl clk rst_n bias_ok head_ok vdd_ok run_ok cmp code code code code code code hfcs
 + cal_done cal_fail trim0 trim1 trim2 trim3 trim4 trim5
 + code_dac0 code_dac1 code_dac2 code_dac3 code_dac4 code_dac5 cmp_clk run hfcs_run vdd 0
 + joitrim_ctrl_cosim
 ccal cal_done 0 5f
+chfcs_run hfcs_run 0 5f
 cfail cal_fail 0 5f
 
 * calibration resistor with its Kelvin tap on sense
@@ -59,4 +55,3 @@ cel ec e2 100n
 * matrix off-state leakage, so the electrode never floats
 rleak1 e1 vddh 10meg
 rleak2 e2 vddh 10meg
-rrest el vddh 10meg

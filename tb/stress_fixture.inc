@@ -6,11 +6,6 @@
 * more than 28 minutes for the coverage sweep at tt).
 .options klu
 
-* The HFCS capacitors' plates float at DC behind open switches, and without a path to
-* ground the operating point did not converge. 10 Gohm on every node gives them one (0.33 nA
-* at vddh); with 100 Gohm a mismatch sample at ss_cold still failed.
-.options rshunt=1e10
-
 .param code_n=63
 vh vddh 0 {vddh}
 vd vdd_s 0 {vdd}
@@ -27,9 +22,8 @@ rtrim trim_s trim 1k
 vcode code_n 0 {code_n}
 xcode code_n c0 c1 c2 c3 c4 c5 decoder level={vdd}
 
-xip out elpin sense calref trim trim trim trim trim trim c0 c1 c2 c3 c4 c5 clk run 0 cmp bias_ok head_ok
-+ vdd_ok run_ok vddh vdd 0 joitrim_analog
-rrest elpin vddh 10meg
+xip out sense calref trim trim trim trim trim trim c0 c1 c2 c3 c4 c5 clk run cmp bias_ok head_ok vdd_ok run_ok
++ vddh vdd 0 joitrim_analog
 rsense vddh sense 2.00k
 ccmp cmp 0 5f
 cok bias_ok 0 5f

@@ -9,11 +9,11 @@ the electrode's voltage. At every power-up a StrongARM comparator and a SystemVe
 trim Vref along a 64-tap rppd ladder until full scale matches a 2.00 kohm resistor against
 a reference 2.000 V below the rail.
 
-A second output, el, reaches the electrode through the high-frequency current-switching
-(HFCS) stage when the `hfcs` pin is high. Two on-chip capacitors of 101 pF take the sink's
-current in turn for about 25 ns each while the other is discharged, so the electrode is
-never DC-coupled to the sink, and no single failed device of the stage can put prolonged
-direct current on it. Calibration always runs in direct mode on out.
+A high-frequency current-switching (HFCS) output stage is being added as a mode. Two
+on-chip capacitors of 101 pF take the sink's current in turn for about 25 ns each while the
+other is discharged, so the electrode is never DC-coupled to the sink. Its blocks and the
+controller's enable are built and benched on their own, but the stage is not yet in the
+analog top (see HFCS mode).
 
 ```
  vddh ──2.00k (bench)──┬── sense ──────────────┐
@@ -32,7 +32,8 @@ direct current on it. Calibration always runs in direct mode on out.
                       vss
  bias_gen (Vgs/R) ──► I_0 ──► node T = ladder top ‖ replica unit ──► taps ──► vref
 
- HFCS mode (hfcs high): the electrode is on el, and out reaches it through two capacitors
+ HFCS mode, built as blocks and not yet in the analog top: out reaches the electrode on el
+ through two capacitors
  electrode (bench) ── el ── guard ── g ──┬── top A ── C_A 101 pF ── bottom A ──┬── out
                                          └── top B ── C_B 101 pF ── bottom B ──┘
                         (reset A across C_A, reset B across C_B)
@@ -131,12 +132,11 @@ signoff/unit_array.toml`.
 | faults | `signoff run signoff/joitrim.toml`, `signoff run signoff/cascode.toml`, `signoff run signoff/reg_amp.toml`, `signoff run signoff/trim_ladder.toml`, `signoff run signoff/unit_array.toml` | sar_bit_level (signoff/joitrim.toml) pass; cascode_gate_load (signoff/joitrim.toml) pass; replica_doubled (signoff/joitrim.toml) pass; startup_gate (signoff/joitrim.toml) pass; limiter_bias_low (signoff/joitrim.toml) pass; cascode_gate_via (signoff/cascode.toml) pass; reg_amp_pair_finger (signoff/reg_amp.toml) pass; trim_ladder_bridged_segment (signoff/trim_ladder.toml) pass; unit_moved (signoff/unit_array.toml) pass |
 <!-- end of status -->
 
-The tables above say what the named run measured, before the HFCS stage was added.
-`signoff/pending` now lists the HFCS stage's open items: the stage bench, the whole-circuit
-HFCS run and the single-fault cases, whose transients on the analog top do not yet run
-through (they are in `review/hfcs.toml`, outside CI), the single-fault table and the
-planted fault that would use them, and one single-fault case that misses by reading the
-netlist (a shorted coupling capacitor of the top switch). The planted start-up fault, which
+The tables above say what the named run measured. `signoff/pending` lists the HFCS stage's
+open items: the stage itself, which is not yet in the analog top, the benches and rows that
+need it (in `review/hfcs.toml`, outside CI), the single-fault table and the planted fault
+that would use them, and one single-fault case that misses by reading the netlist (a
+shorted coupling capacitor of the top switch). The planted start-up fault, which
 leaves the bias core dead, is caught by the `bias_point` row, because the start-up bench
 prints the bias operating point even when it refuses a run's settling time.
 
@@ -243,42 +243,34 @@ raises run again at once.
 
 ## HFCS mode
 
-With `hfcs` high, the controller raises `hfcs_run` while cal_done and a nonzero code hold,
-and the stage's clock runs only then. Branch A conducts first, the two conduction phases
-overlap by about 1.4 ns at each change-over so out is never open, and each capacitor is
-reset between its own conduction phases. With hfcs_run low every switch between the
-capacitors and the sink is open and the drivers are parked at vddh/2, so the first edge
-of a phase moves each coupled gate by only half its swing.
+The stage is three blocks. `hfcs_switches` holds the hv guard on el and two branches
+(`hfcs_branch`), each a 101 pF capacitor with its top, bottom and reset switches, whose
+gates are AC-coupled from vddh drivers. `hfcs_clock` makes the four phases from a
+relaxation oscillator, with make-before-break conduction and a gap around each reset. The
+controller raises `hfcs_run` while hfcs, cal_done and a nonzero code hold, and the clock
+runs only then (Icarus case "HFCS clock enable").
 
-| bench | what it runs | rows |
-|---|---|---|
-| `hfcs_rest` | the stage at rest with el at vddh + 1.0 V, ff_hot | `hfcs_rest_hv` (≤ 3.6 V), `hfcs_rest_current` (≤ 25 nA) |
-| `hfcs` | the calibrated sink at full scale through el, 8 periods after 0.6 us, at the end of phase 1 (electrode at 1.0 V) and the start of phase 2 (el at vddh), every corner | `hfcs_ratio` (±1%), `hfcs_out_low` (≥ 0.6 V), `hfcs_phase_charge` (±2.5% of 100 nC, model), `hfcs_extra_supply` (goal 200 uA, stretch) |
-| `hfcs_pulse` | the whole circuit at tt: calibration in direct mode, then two 1 us phases through el with the matrix reversing the electrode | `hfcs_pulse_balance` (±1%) |
-| `hfcs_faults` | three single-fault cases at tt, each a 0.5 us burst then 1 ms at rest | `hfcs_fault_peak` (≤ full scale + 5%), `hfcs_fault_dc` (≤ 25 nA) |
-
-Only `hfcs_rest` runs in CI (`signoff/joitrim.toml`). The other three benches and their rows
-are in `review/hfcs.toml` and listed in `signoff/pending`, because on the analog top their
-transients still stop with 'timestep too small' at a change-over of the stage, within the
-first microsecond. The stage's own bench with bench phases and an ideal sink
-(`tb/hfcs_switches.sp`, `make blocks`) and the clock's bench (`tb/hfcs_clock.sp`) run
-through. `make hfcs-faults` (all 33 cases of the single-fault table at tt and ff_hot) and
-`make hfcs-long` (two 100 us phases at tt) have not been run. The Results table above
-comes from the CI run before the stage was added, so it has no HFCS rows.
+The blocks are benched on their own by `make blocks`: the clock's half-period, overlap and
+reset gaps at the three corners, and the switches with bench phases and an ideal 1 mA sink
+(at ss_cold and T_h = 32 ns the stage takes 352 of the 400 mV it is allowed). Put between
+el and out in the analog top, the stage made some operating points of the DC benches fail
+at ss_cold and its own transients stop within the first microsecond, so it is not in
+`joitrim_analog` yet and the pins el and hfcs do not reach it. The benches that need it
+(`hfcs`, `hfcs_pulse`, `hfcs_rest`, `hfcs_faults`) are in `review/hfcs.toml` with their rows,
+and `signoff/pending` lists them.
 
 ## Ports
 
 | pin | direction | range | function |
 |---|---|---|---|
 | out | analog | 0.6 V to vddh + 1.0 V | sink output to the electrode switch matrix (direct mode) and the calibration resistor |
-| el | analog | 0 V to vddh + 1.0 V | HFCS output to the electrode switch matrix, through the stage's two on-chip capacitors |
 | sense | analog in | 0.8 to 1.8 V | comparator (+), Kelvin tap at the calibration resistor |
 | calref | analog in | vddh - 2.000 V | comparator (-), reference |
 | vddh, vdd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 | analog rail, core rail, ground; either rail may come up first |
 | clk | in, 1.2 V | 1 MHz | calibration clock |
 | rst_n | in, 1.2 V | | low: sink off; rising edge starts calibration |
 | code[5:0] | in, 1.2 V | | stimulus code, used once cal_done is high |
-| hfcs | in, 1.2 V | | high: stimulate through el (HFCS mode); low: through out (direct mode) |
+| hfcs | in, 1.2 V | | HFCS mode select; the controller raises hfcs_run with it, but the stage is not yet in the analog top, so out stays the output |
 | cal_done | out, 1.2 V | | calibrated and ready; low while the sink is parked |
 | cal_fail | out, 1.2 V | | calibration failed; the sink stays parked until rst_n |
 | trim[5:0] | out, 1.2 V | | calibrated trim, for test |
