@@ -501,3 +501,11 @@ sink's full-scale error at tt from -0.91% to -0.97%. The stage is therefore out 
 ``joitrim_analog`` again, with its pins, and the fixtures are back to their form without
 it. Its benches wait in ``review/hfcs.toml`` for a stage whose plates have a DC path that
 does not reach el, or for an operating point that starts from a known state of the plates.
+
+Sink step limit and the controller's new ports
+----------------------------------------------
+The sink and dip benches first ran with a 100 ns step limit, which gave the same figures as
+20 ns at the three corners to within 0.004% of full scale. Once the controller had its hfcs
+input and hfcs_run output, the CI run's sink at ss_cold stopped with 'timestep too small'
+at 7.2 us in the power-up, at a code driver node. The limit is back at 20 ns in both
+benches, as in the last CI run that passed.

@@ -60,10 +60,9 @@ let bin_stop = bin_start + 1u
 let bin_worst = 0
 
 save v(vdd) v(cal_done) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* The clock edges and the schedule's corners are breakpoints, so the step limit only acts
-* on the flat parts of the run, where 100 ns and 20 ns give the same figures to within
-* 0.004% of full scale.
-tran 5n $&t_end 0 100n
+* The step limit stays at 20 ns, as in the sink bench, whose ss_cold run stopped with
+* 'timestep too small' in the power-up at 100 ns once the controller had its HFCS ports.
+tran 5n $&t_end 0 20n
 
 * trim before the sag and at the end
 meas tran m_vdd find v(vdd) at=$&t_trim_before

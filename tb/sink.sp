@@ -67,10 +67,10 @@ let t_end = @vt_end[dc]
 
 save v(vdd) v(cal_done) v(cal_fail) i(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xip.xloop.x)
 save v(cmp) v(rst_n)
-* The clock edges and the schedule's corners are breakpoints, so the step limit only acts
-* on the flat parts of the run, where 100 ns and 20 ns give the same figures to within
-* 0.004% of full scale (0.2 mV on the peak of X).
-tran 5n $&t_end 0 100n
+* A 100 ns step limit gave the same figures at the three corners at first, but with the
+* controller's HFCS ports the ss_cold run then stopped with 'timestep too small' in the
+* power-up, so the limit stays at 20 ns.
+tran 5n $&t_end 0 20n
 
 meas tran m_vdd find v(vdd) at=$&t_fs1
 meas tran m_done when v(cal_done)=0.5 rise=1
