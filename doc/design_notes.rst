@@ -509,3 +509,11 @@ The sink and dip benches first ran with a 100 ns step limit, which gave the same
 input and hfcs_run output, the CI run's sink at ss_cold stopped with 'timestep too small'
 at 7.2 us in the power-up, at a code driver node. The limit is back at 20 ns in both
 benches, as in the last CI run that passed.
+
+The dip bench and the matrix node
+---------------------------------
+For the HFCS run the sink fixture's matrix switched the electrode onto a node m, which a
+0 V source joined to out in direct mode. With that source the dip bench stopped with
+'timestep too small' in the calibration, at 40.5 us with a 100 ns step limit ('trouble
+with node vmode#branch') and at 33.5 us with 20 ns. The matrix is wired to out directly
+again, as before, while the stage is out of the analog top.

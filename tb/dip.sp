@@ -18,9 +18,8 @@ vrst rst_s 0 pwl(0 0 {t_base} 0 {t_base+1n} {vdd})
 vref_on calref_on 0 pwl(0 1 {t_sag} 1 {t_sag+0.5u} 0)
 bref calref_s 0 v = max(v(vddh) - 2.000, 0) * v(calref_on)
 
-* direct mode, the matrix on out
+* direct mode
 vhfcs hfcs_s 0 0
-vmode m o 0
 
 vcode code_s 0 pwl(0 {vdd} {t_cal_off-1u} {vdd} {t_cal_off-1u+1n} 0
 + {t_p1} 0 {t_p1+t_edge} {vdd} {t_p1+t_phase} {vdd} {t_p1+t_phase+t_edge} 0

@@ -32,9 +32,8 @@ bref calref_s 0 v = max(v(vddh) - 2.000, 0)
 .param t_p2_on={t_base+207u} t_p2={t_base+208u} t_end={t_base+312u}
 .param t_phase=100u t_edge=10n
 
-* direct mode, the matrix on out
+* direct mode
 vhfcs hfcs_s 0 0
-vmode m o 0
 
 vcode code_s 0 pwl(0 {vdd} {t_cal_off-1u} {vdd} {t_cal_off-1u+1n} 0
 + {t_p1} 0 {t_p1+t_edge} {vdd} {t_p1+t_phase} {vdd} {t_p1+t_phase+t_edge} 0

@@ -1,7 +1,7 @@
 * Fixture for the whole-circuit transients: the IP with its controller, the calibration
 * resistor, the switch matrix and the electrode. The deck supplies the rails (vddh, vdd),
-* the reset (rst_s), calref_s, the code (code_s), the controller's mode input (hfcs_s), the
-* matrix controls (s_cal, s_p1, s_p2) and the matrix's output node m, joined to o.
+* the reset (rst_s), calref_s, the code (code_s), the controller's mode input (hfcs_s) and
+* the matrix controls (s_cal, s_p1, s_p2).
 .include ip/joitrim_analog.spice
 .include rtl/joitrim_ctrl_cosim.spice
 
@@ -44,9 +44,9 @@ egate gate source control 0 1
 .ends matrix_switch
 xs_cal sense o s_cal matrix_switch
 xs1 vddh e1 s_p1 matrix_switch
-xs2 e2 m s_p1 matrix_switch
+xs2 e2 o s_p1 matrix_switch
 xs3 vddh e2 s_p2 matrix_switch
-xs4 e1 m s_p2 matrix_switch
+xs4 e1 o s_p2 matrix_switch
 
 * electrode: 1 kohm + 100 nF
 rel e1 ec 1k
