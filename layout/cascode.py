@@ -1,21 +1,17 @@
 #!/usr/bin/env python3
 """Draws the cascode block into build/gds/cascode.gds and writes its 1 mA path to ip/cascode_wiring.spice."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
-import gdstk
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from unit_array import SHEET, VIA, via_array  # noqa: E402
-import kit_pcells  # noqa: E402
-from kit_pcells import (  # noqa: E402  the kit's GDS layers
-    ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3,
-    METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, PIN, TEXT)
+from drawing import SHEET, TAP_ACTIV, TAP_METAL, VIA, Drawing, arguments, kit_devices, terminals  # noqa: E402
+from kit_pcells import (  # noqa: E402
+    GATPOLY, CONT, NWELL, TGO, METAL1, VIA1, METAL2, VIA2, METAL3, METAL5, TOPVIA1, TOPMETAL1)
 
 # kit PCells, as in ip/cascode.spice
 HV_N = {"model": "sg13_hv_nmos", "ng": "1"}
@@ -33,12 +29,11 @@ DEVICES = {
 STACK_FINGERS = 20
 STACK_FINGER_W = 10.0
 
-VIA_SIZE, TOP_VIA = 0.19, 0.42
+TOP_VIA = 0.42
 STRIP = 0.30
 FINGER_END = 0.16
 TRACK_WIDTH, TRACK_SPACE = 0.3, 0.3
 TRUNK_WIDTH, TRUNK_SPACE = 0.8, 0.6
-TAP_ACTIV, TAP_IMPLANT, TAP_METAL = 0.36, 0.56, 0.26
 WELL_MARGIN = 0.8
 WELL_CLEAR = 1.0
 
@@ -87,83 +82,17 @@ TRUNKS = ["vss", "cg", "run_b", "run", "ok", "vddh", "ilim"]
 PINS = ["vss", "cg", "run", "ok", "vddh", "ilim"]
 
 
-def pcells(path):
-    kit_pcells.draw([{"path": path, "name": name, "pcell": pcell, "params": params}
-                     for name, (pcell, params) in DEVICES.items()], path.with_suffix(".json"))
+def tap(drawing, x, y0, y1, well, inset=0.25):
+    """A vertical p+ substrate tie, or an n+ well tie when well is True."""
+    drawing.tap(x - TAP_ACTIV / 2, y0, x + TAP_ACTIV / 2, y1, well,
+                metal=(x - TAP_METAL / 2, y0, x + TAP_METAL / 2, y1),
+                contacts=[(x, y) for y in numpy.arange(y0 + inset, y1 - inset + 0.01, 0.5)])
 
 
-def read_pcells(path):
-    cells = {c.name: c for c in gdstk.read_gds(str(path)).cells}
-    for name in DEVICES:
-        if name not in cells:
-            raise SystemExit(f"{path}: no {name} cell")
-        # The PCells' own pins and labels would become ports of the block.
-        cells[name].filter([(layer, PIN) for layer in (METAL1, GATPOLY, METAL5, TOPMETAL1)], remove=True)
-        cells[name].remove(*cells[name].labels)
-    return {name: cells[name] for name in DEVICES}
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if polygon.layer == layer and polygon.datatype == 0:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return sorted(found)
-
-
-def terminals(cell):
-    """Source and drain strips, gates, active and contacts of a PCell, in its own um."""
-    strips = boxes(cell, METAL1)
-    gates = boxes(cell, GATPOLY)
-    active = boxes(cell, ACTIV)
-    active = (min(b[0] for b in active), min(b[1] for b in active),
-              max(b[2] for b in active), max(b[3] for b in active))
-    contacts = boxes(cell, CONT)
-    if len(strips) != len(gates) + 1:
-        raise SystemExit(f"{cell.name}: {len(strips)} strips for {len(gates)} gates")
-    return {"strips": strips, "gates": gates, "active": active, "contacts": contacts}
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, x0, y0, x1, y1, layer, datatype=0):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer, datatype=datatype))
-
-    def vias(self, x0, y0, x1, y1, layer):
-        found = via_array(x0, x1, y0, y1)
-        if not found:
-            raise SystemExit(f"no via fits in ({x0}, {y0}) to ({x1}, {y1}) on layer {layer}")
-        for x, y in found:
-            self.rect(x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2, layer)
-        return found
-
-    def pin(self, net, x0, y0, x1, y1, layer):
-        self.rect(x0, y0, x1, y1, layer, PIN)
-        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=TEXT))
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (x, y)))
-
-    def tap(self, x, y0, y1, well, inset=0.25):
-        """A vertical p+ substrate tie, or an n+ well tie when well is True."""
-        self.rect(x - TAP_ACTIV / 2, y0, x + TAP_ACTIV / 2, y1, ACTIV)
-        if not well:
-            self.rect(x - TAP_IMPLANT / 2, y0 - 0.1, x + TAP_IMPLANT / 2, y1 + 0.1, PSD)
-        self.rect(x - TAP_METAL / 2, y0, x + TAP_METAL / 2, y1, METAL1)
-        for y in numpy.arange(y0 + inset, y1 - inset + 0.01, 0.5):
-            self.rect(x - 0.08, y - 0.08, x + 0.08, y + 0.08, CONT)
-
-    def tap_bar(self, x0, x1, y):
-        """A horizontal p+ substrate tie centred on y."""
-        self.rect(x0, y - TAP_ACTIV / 2, x1, y + TAP_ACTIV / 2, ACTIV)
-        self.rect(x0 - 0.1, y - TAP_IMPLANT / 2, x1 + 0.1, y + TAP_IMPLANT / 2, PSD)
-        self.rect(x0, y - 0.3, x1, y + 0.3, METAL1)
-        for x in numpy.arange(x0 + 0.25, x1 - 0.2, 0.5):
-            self.rect(x - 0.08, y - 0.08, x + 0.08, y + 0.08, CONT)
+def tap_bar(drawing, x0, x1, y):
+    """A horizontal p+ substrate tie centred on y."""
+    drawing.tap(x0, y - TAP_ACTIV / 2, x1, y + TAP_ACTIV / 2, metal=(x0, y - 0.3, x1, y + 0.3),
+                contacts=[(x, y) for x in numpy.arange(x0 + 0.25, x1 - 0.2, 0.5)])
 
 
 def tracks(base, nets):
@@ -172,13 +101,6 @@ def tracks(base, nets):
         placed[net] = (round(y, 3), round(y + TRACK_WIDTH, 3))
         y += TRACK_WIDTH + TRACK_SPACE
     return placed
-
-
-def stack_vias(drawing, x0, y0, x1, y1):
-    """Metal3 up to Metal5 over a box."""
-    drawing.vias(x0, y0, x1, y1, VIA3)
-    drawing.rect(x0, y0, x1, y1, METAL4)
-    drawing.vias(x0, y0, x1, y1, VIA4)
 
 
 def draw(devices):
@@ -228,8 +150,8 @@ def draw(devices):
     }
     for net, (y0, y1) in straps.items():
         rect(left, y0, right, y1, METAL2)
-    drawing.pin("x", left, PIN_Y[0], right, PIN_Y[1], METAL2)
-    drawing.pin("out", left, out_pin[0], right, out_pin[1], METAL2)
+    drawing.label("x", left, PIN_Y[0], right, PIN_Y[1], METAL2)
+    drawing.label("out", left, out_pin[0], right, out_pin[1], METAL2)
 
     # Via1 columns: sources are the even strips
     via_rows = {}
@@ -237,14 +159,14 @@ def draw(devices):
         for k, x in enumerate(strip_x):
             net = source if k % 2 == 0 else drain
             y_lo, y_hi = max(straps[net][0], y0), min(straps[net][1], y0 + STACK_FINGER_W)
-            found = drawing.vias(x - STRIP / 2, y_lo, x + STRIP / 2, y_hi, VIA1)
+            found = drawing.cuts(x - STRIP / 2, y_lo, x + STRIP / 2, y_hi, VIA1)
             via_rows[device, k] = sorted({y for _, y in found})
 
     # substrate ties round the stack, open on the right for the gate bars
     tie_x = left - 1.2
     tie_right = right + 0.5
-    drawing.tap_bar(tie_x - 0.3, tie_right, top_tap_y)
-    drawing.tap(tie_x, BOTTOM_TAP_Y, top_tap_y, well=False, inset=0.6)
+    tap_bar(drawing, tie_x - 0.3, tie_right, top_tap_y)
+    tap(drawing, tie_x, BOTTOM_TAP_Y, top_tap_y, well=False, inset=0.6)
 
     # small devices
     row = draw_row(drawing, devices)
@@ -256,7 +178,7 @@ def draw(devices):
             x += 1.4
         trunk_x[net] = (round(x, 3), round(x + TRUNK_WIDTH, 3))
         x += TRUNK_WIDTH + TRUNK_SPACE
-    drawing.tap_bar(tie_x - 0.3, trunk_x["vss"][1], BOTTOM_TAP_Y)
+    tap_bar(drawing, tie_x - 0.3, trunk_x["vss"][1], BOTTOM_TAP_Y)
 
     def track(channel, net):
         return (gate_tracks if channel == "gate" else source_tracks)[net]
@@ -272,7 +194,7 @@ def draw(devices):
             rect(fx - STRIP / 2, middle - FINGER_END, fx + STRIP / 2, top, METAL1)
         else:
             rect(fx - STRIP / 2, bottom, fx + STRIP / 2, middle + FINGER_END, METAL1)
-        drawing.vias(fx - STRIP / 2, middle - 0.15, fx + STRIP / 2, middle + 0.15, VIA1)
+        drawing.cuts(fx - STRIP / 2, middle - 0.15, fx + STRIP / 2, middle + 0.15, VIA1)
         spans.setdefault((channel, net), []).append(fx)
 
     # local joins
@@ -287,7 +209,7 @@ def draw(devices):
     # cascode gate bar onto the cg gate track
     cg_via_x = ROW_X - 1.0
     rect(poly_x0, bars["cg"][0], cg_via_x + 0.25, bars["cg"][1], METAL1)
-    drawing.vias(cg_via_x - 0.2, bars["cg"][0], cg_via_x + 0.2, bars["cg"][1], VIA1)
+    drawing.cuts(cg_via_x - 0.2, bars["cg"][0], cg_via_x + 0.2, bars["cg"][1], VIA1)
     spans.setdefault(("gate", "cg"), []).append(cg_via_x)
 
     # the x track reaches the x strap through an ear right of the stack
@@ -302,7 +224,7 @@ def draw(devices):
         if net in trunk_x:
             t0, t1 = trunk_x[net]
             rect(min(xs) - 0.25, y0, t1, y1, METAL2)
-            drawing.vias(t0, y0, t1, y1, VIA2)
+            drawing.cuts(t0, y0, t1, y1, VIA2)
         else:
             rect(min(xs) - 0.25, y0, max(xs) + STRIP / 2, y1, METAL2)
 
@@ -318,14 +240,14 @@ def draw(devices):
     x0, x1 = trunk_x["vddh"]
     rect(poly_x0, bars["vddh"][0], x1, bars["vddh"][1], METAL1)
     rect(x0, bars["vddh"][0], x1, bars["vddh"][1], METAL2)
-    drawing.vias(x0, bars["vddh"][0], x1, bars["vddh"][1], VIA1)
-    drawing.vias(x0, bars["vddh"][0], x1, bars["vddh"][1], VIA2)
+    drawing.cuts(x0, bars["vddh"][0], x1, bars["vddh"][1], VIA1)
+    drawing.cuts(x0, bars["vddh"][0], x1, bars["vddh"][1], VIA2)
 
     # the bottom tie meets the vss trunk
     x0, x1 = trunk_x["vss"]
     rect(x0, BOTTOM_TAP_Y - 0.3, x1, BOTTOM_TAP_Y + 0.3, METAL2)
-    drawing.vias(x0, BOTTOM_TAP_Y - 0.3, x1, BOTTOM_TAP_Y + 0.3, VIA1)
-    drawing.vias(x0, BOTTOM_TAP_Y - 0.3, x1, BOTTOM_TAP_Y + 0.3, VIA2)
+    drawing.cuts(x0, BOTTOM_TAP_Y - 0.3, x1, BOTTOM_TAP_Y + 0.3, VIA1)
+    drawing.cuts(x0, BOTTOM_TAP_Y - 0.3, x1, BOTTOM_TAP_Y + 0.3, VIA2)
 
     # limiter capacitor: bottom plate to vddh, top plate to ilim
     mim = devices["mim"]
@@ -334,21 +256,21 @@ def draw(devices):
     drawing.place(mim, cap_x, MIM_Y)
     x0, x1 = trunk_x["vddh"]
     rect(cap_x + plate_right - 0.5, MIM_Y + 1.0, x1, MIM_Y + 2.0, METAL5)
-    stack_vias(drawing, x0, MIM_Y + 1.0, x1, MIM_Y + 2.0)
+    drawing.stack(x0, MIM_Y + 1.0, x1, MIM_Y + 2.0, METAL3, METAL5, ends=False)
     x0, x1 = trunk_x["ilim"]
     island = (x0 - 0.1, MIM_Y + 5.0, x1 + 0.1, MIM_Y + 6.0)
-    stack_vias(drawing, *island)
+    drawing.stack(*island, METAL3, METAL5, ends=False)
     trunk_top["ilim"] = island[3]
     rect(*island, METAL5)
     centre = ((island[0] + island[2]) / 2, (island[1] + island[3]) / 2)
-    rect(centre[0] - TOP_VIA / 2, centre[1] - TOP_VIA / 2, centre[0] + TOP_VIA / 2, centre[1] + TOP_VIA / 2, TOPVIA1)
+    drawing.cut(*centre, TOPVIA1, TOP_VIA)
     rect(cap_x + 4.0, centre[1] - 0.82, centre[0] + 0.82, centre[1] + 0.82, TOPMETAL1)
 
     for net in TRUNKS:
         x0, x1 = trunk_x[net]
         rect(x0, trunk_bottom[net], x1, trunk_top[net], METAL3)
         if net in PINS:
-            drawing.pin(net, x0, PIN_Y[0], x1, PIN_Y[1], METAL3)
+            drawing.label(net, x0, PIN_Y[0], x1, PIN_Y[1], METAL3)
 
     # thick gate oxide over every device
     rect(tie_x - 0.6, PIN_Y[0], trunk_x[TRUNKS[0]][0] - 0.5, top_tap_y + 0.6, TGO)
@@ -358,7 +280,7 @@ def draw(devices):
         "straps": straps, "via_rows": via_rows, "left": left, "right": right,
         "out_pin": out_pin,
     }
-    return drawing.cell, geometry
+    return drawing, geometry
 
 
 def draw_row(drawing, devices):
@@ -386,7 +308,7 @@ def draw_row(drawing, devices):
 
         if kind == "tap":
             centre = x + TAP_ACTIV / 2
-            drawing.tap(centre, ROW_Y, ROW_Y + 2.0, well=well is not None)
+            tap(drawing, centre, ROW_Y, ROW_Y + 2.0, well=well is not None)
             fingers.append((item[1], centre, ROW_Y, ROW_Y + 2.0, "source"))
             width, height = TAP_ACTIV, 2.0
         else:
@@ -544,26 +466,11 @@ def wiring_netlist(resistance):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default=str(ROOT / "build/gds/cascode.gds"))
-    parser.add_argument("--wiring", default=str(ROOT / "ip/cascode_wiring.spice"))
-    args = parser.parse_args()
-
-    work = ROOT / "build/layout"
-    work.mkdir(parents=True, exist_ok=True)
-    pcells(work / "cascode_pcells.gds")
-    devices = read_pcells(work / "cascode_pcells.gds")
-
-    cell, geometry = draw(devices)
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("cascode", unit=1e-6, precision=1e-9)
-    library.add(cell, *devices.values())
-    library.write_gds(str(gds))
-
+    args = arguments(__doc__, "cascode", wiring=True)
+    devices = kit_devices(DEVICES, ROOT / "build/layout/cascode_pcells.gds")
+    drawing, geometry = draw(devices)
+    drawing.write(args.gds)
     Path(args.wiring).write_text(wiring_netlist(path_resistance(geometry)))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"cascode: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return 0
 
 

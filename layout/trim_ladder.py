@@ -1,30 +1,18 @@
 #!/usr/bin/env python3
 """Draws the trim ladder into build/gds/trim_ladder.gds."""
 
-import argparse
-import hashlib
-import json
 import math
 import sys
 from pathlib import Path
-
-import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_trim_ladder import BOTTOM_SEGMENTS, TAPS, WIDTH_UM, bottom_length_um, segment_length_um  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
-import kit_pcells  # noqa: E402
-from kit_pcells import (  # noqa: E402  the kit's GDS layers
-    ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, EXTBLOCK, METAL1, VIA1, METAL2, VIA2, METAL3,
-    VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, PIN, TEXT)
-
-GRID = 0.005
-
-# rppd PCell at w = 1 um, body from (0, 0) to (1, l)
-HEAD_M1 = (0.13, 0.43)
-HEAD_X = (0.02, 0.98)
-OUTLINE = 0.61
+from drawing import GRID, RPPD_HEAD, RPPD_OUTLINE, RPPD_SPAN, Drawing, arguments, kit_devices, snap  # noqa: E402
+from kit_pcells import (  # noqa: E402
+    GATPOLY, CONT, NWELL, PSD, TGO, EXTBLOCK, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4,
+    METAL5, TOPVIA1, TOPMETAL1)
 
 # string columns and the two bottom-resistor rows
 PITCH = 1.4
@@ -55,60 +43,21 @@ CAP_X, CAP_Y = 95.5, -38.7
 CAP_SIDE = 36.5
 VREF_PAD = (100.0, -41.6, 102.0, -39.6)
 
-VIA_SIZE, VIA_SPACE = 0.19, 0.22
 TOP_VIA_SIZE, TOP_VIA_SPACE = 0.42, 0.42
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
 
 
 def floor_grid(value):
     return round(math.floor(value / GRID + 1e-9) * GRID, 4)
 
 
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
+def contact_row(x0, x1, y):
+    """Contacts from x0 along a tie, 0.5 um apart."""
+    return [(x0 + 0.08 + k * 0.5, y) for k in range(int((x1 - x0 - 0.16) // 0.5) + 1)]
 
-    def rect(self, layer, x0, y0, x1, y1, datatype=0):
-        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                                      (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer, datatype=datatype))
-
-    def square(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, layer, x, y):
-        self.square(layer, x, y, VIA_SIZE)
-
-    def via_array(self, layer, x0, y0, x1, y1, size=VIA_SIZE, space=VIA_SPACE, margin=0.05):
-        # at most three a side, so the wider spacing of larger arrays never applies
-        def fit(a, b):
-            count = min(3, max(1, int((b - a - 2 * margin + space) // (size + space))))
-            start = (a + b - count * size - (count - 1) * space + size) / 2
-            return [start + i * (size + space) for i in range(count)]
-        for x in fit(x0, x1):
-            for y in fit(y0, y1):
-                self.square(layer, x, y, size)
-
-    def contacts(self, x0, x1, y):
-        for k in range(int((x1 - x0 - 0.16) // 0.5) + 1):
-            self.square(CONT, x0 + 0.08 + k * 0.5, y, 0.16)
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
-
-    def pin(self, net, layer, x0, y0, x1, y1):
-        self.rect(layer, x0, y0, x1, y1, PIN)
-        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=TEXT))
-
-
-# kit PCells, one call a size, cached under build/
 
 def device_requests():
     lengths = sorted({round(segment_length_um(k), 3) for k in range(TAPS - 1)} | {round(bottom_length_um(), 3)})
-    requests = {f"rppd_{length:.3f}".replace(".", "p"): ("rppd", {"w": f"{WIDTH_UM}u", "l": f"{length:.3f}u", "b": "0"})
+    requests = {rppd_name(length): ("rppd", {"w": f"{WIDTH_UM}u", "l": f"{length:.3f}u", "b": "0"})
                 for length in lengths}
     requests.update({
         # switch, l = 0.5 um to keep the off leakage low at ff_hot
@@ -122,31 +71,6 @@ def device_requests():
         "filter": ("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}),
     })
     return requests
-
-
-def pcells(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    requests = device_requests()
-
-    # a cached file is named by its parameters, so a changed size is drawn again
-    paths = {name: folder / f"{name}_{hashlib.sha1(json.dumps(request).encode()).hexdigest()[:10]}.gds"
-             for name, request in requests.items()}
-    missing = [{"path": str(paths[name]), "name": name, "pcell": pcell, "params": params}
-               for name, (pcell, params) in requests.items() if not paths[name].is_file()]
-    if missing:
-        kit_pcells.draw(missing, folder / "requests.json")
-    devices = {}
-    for name in requests:
-        cells = [c for c in gdstk.read_gds(str(paths[name])).cells if c.name == name]
-        if len(cells) != 1:
-            raise SystemExit(f"{paths[name]}: no {name} cell")
-        device = cells[0]
-
-        # The PCell's own pin shapes and labels would become ports of the ladder.
-        device.filter([(layer, PIN) for layer in (METAL1, GATPOLY)], remove=True)
-        device.remove(*device.labels)
-        devices[name] = device
-    return devices
 
 
 def rppd_name(length):
@@ -185,8 +109,8 @@ def bottom_rows(string_half):
     under the string's first segment."""
     length = round(bottom_length_um(), 3)
     half = BOTTOM_SEGMENTS // 2
-    upper_y = string_half + ROW_GAP + OUTLINE
-    lower_y = -(string_half + ROW_GAP + OUTLINE + length)
+    upper_y = string_half + ROW_GAP + RPPD_OUTLINE
+    lower_y = -(string_half + ROW_GAP + RPPD_OUTLINE + length)
     rows = []
     for position in range(-1, half + 1):
         x = CENTRE_X + (position - (half - 1) / 2) * ROW_PITCH - WIDTH_UM / 2
@@ -205,7 +129,7 @@ def bottom_rows(string_half):
 
 def head_band(resistor, side):
     y = resistor["y"] if side == "bottom" else resistor["y"] + resistor["l"]
-    inner, outer = HEAD_M1
+    inner, outer = RPPD_HEAD
     return (y - outer, y - inner) if side == "bottom" else (y + inner, y + outer)
 
 
@@ -219,7 +143,7 @@ def joints(resistors):
                 if left[side] == right[side] and left[side] != "vss":
                     (a0, a1), (b0, b1) = head_band(left, side), head_band(right, side)
                     straps.append({"net": left[side], "row": row, "side": side,
-                                   "x": (left["x"] + HEAD_X[1], right["x"] + HEAD_X[0]),
+                                   "x": (left["x"] + RPPD_SPAN[1], right["x"] + RPPD_SPAN[0]),
                                    "y": (max(a0, b0), min(a1, b1))})
     return straps
 
@@ -239,11 +163,11 @@ def tree_positions():
 
 
 def draw(devices):
-    drawing = Drawing("trim_ladder")
-    rect, via = drawing.rect, drawing.via
+    drawing = Drawing("trim_ladder", grid=GRID)
+    rect, cut = drawing.rect, drawing.cut
 
     columns = string_columns()
-    string_half = max(max(c["y"] + c["l"], -c["y"]) for c in columns) + OUTLINE
+    string_half = max(max(c["y"] + c["l"], -c["y"]) for c in columns) + RPPD_OUTLINE
     rows = bottom_rows(string_half)
     resistors = columns + rows
     for resistor in resistors:
@@ -252,11 +176,11 @@ def draw(devices):
     # The columns abut, so their implant and EXTBlock would leave slivers between them.
     left, right = columns[0]["x"], columns[-1]["x"] + WIDTH_UM
     for layer in (PSD, EXTBLOCK):
-        rect(layer, left - 0.2, -string_half, right + 0.2, string_half)
+        rect(left - 0.2, -string_half, right + 0.2, string_half, layer)
 
     straps = joints(resistors)
     for strap in straps:
-        rect(METAL1, strap["x"][0], strap["y"][0], strap["x"][1], strap["y"][1])
+        rect(strap["x"][0], strap["y"][0], strap["x"][1], strap["y"][1], METAL1)
 
     # dummies and the vss end of the upper row to the side rails
     for resistor in resistors:
@@ -265,13 +189,13 @@ def draw(devices):
                 continue
             y0, y1 = head_band(resistor, side)
             if resistor["x"] < CENTRE_X:
-                rect(METAL1, LEFT_VSS[1], y0, resistor["x"] + HEAD_X[1], y1)
+                rect(LEFT_VSS[1], y0, resistor["x"] + RPPD_SPAN[1], y1, METAL1)
             else:
-                rect(METAL1, resistor["x"] + HEAD_X[0], y0, RIGHT_VSS[0], y1)
+                rect(resistor["x"] + RPPD_SPAN[0], y0, RIGHT_VSS[0], y1, METAL1)
 
     # tap lines down to the first switches, on Metal2
     levels = tree_positions()
-    lower_bottom = min(r["y"] for r in rows) - OUTLINE
+    lower_bottom = min(r["y"] for r in rows) - RPPD_OUTLINE
     tree_y = [snap(lower_bottom - 0.6 - 0.95 - level * ROW_STEP) for level in range(len(levels))]
     names = [f"tap{k}" for k in range(TAPS - 1)] + ["t"]
     heads = {}
@@ -287,19 +211,19 @@ def draw(devices):
             column, side = heads[net][0]
             y = sum(head_band(column, side)) / 2
             head_x = column["x"] + (0.2 if x < column["x"] else 0.7)
-            via(VIA1, head_x, y)
-            rect(METAL2, min(x, head_x) - 0.15, y - 0.15, max(x, head_x) + 0.15, y + 0.15)
+            cut(head_x, y, VIA1)
+            rect(min(x, head_x) - 0.15, y - 0.15, max(x, head_x) + 0.15, y + 0.15, METAL2)
         if strap:
-            via(VIA1, x, y)
-        rect(METAL2, x - 0.15, tree_y[0] + SOURCE_VIA_Y - 0.145, x + 0.15, y + 0.15)
+            cut(x, y, VIA1)
+        rect(x - 0.15, tree_y[0] + SOURCE_VIA_Y - 0.145, x + 0.15, y + 0.15, METAL2)
 
     # tap 0 from the lower row's last segment to the string's first head
     first = [c for c in columns if c["bottom"] == "tap0"][0]
     end = [r for r in rows if r["row"] == "lower" and r["top"] == "tap0"][0]
     head_y0, head_y1 = head_band(first, "bottom")
     end_y0, end_y1 = head_band(end, "top")
-    rect(METAL1, first["x"] + 0.3, end_y0, first["x"] + 0.7, head_y1)
-    rect(METAL1, first["x"] + 0.3, end_y0, end["x"] + HEAD_X[1], end_y1)
+    rect(first["x"] + 0.3, end_y0, first["x"] + 0.7, head_y1, METAL1)
+    rect(first["x"] + 0.3, end_y0, end["x"] + RPPD_SPAN[1], end_y1, METAL1)
 
     # middle of the bottom resistor, from the upper row to the lower row on Metal3 over the string
     middle = bottom_node(BOTTOM_SEGMENTS // 2)
@@ -309,15 +233,15 @@ def draw(devices):
     for resistor in ends:
         side = "top" if resistor["top"] == middle else "bottom"
         y = sum(head_band(resistor, side)) / 2
-        lo, hi = resistor["x"] + HEAD_X[0] + 0.105, resistor["x"] + HEAD_X[1] - 0.105
+        lo, hi = resistor["x"] + RPPD_SPAN[0] + 0.105, resistor["x"] + RPPD_SPAN[1] - 0.105
         x = snap(max((lo + i * (hi - lo) / 20 for i in range(21)), key=lambda v: min(abs(v - t) for t in taps)))
-        via(VIA1, x, y)
-        rect(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        via(VIA2, x, y)
+        cut(x, y, VIA1)
+        rect(x - 0.2, y - 0.2, x + 0.2, y + 0.2, METAL2)
+        cut(x, y, VIA2)
         points.append((x, y))
     (x0, y0), (x1, y1) = points
-    rect(METAL3, x0 - 0.2, min(y0, y1) - 0.2, x0 + 0.2, max(y0, y1) + 0.2)
-    rect(METAL3, min(x0, x1) - 0.2, y1 - 0.2, max(x0, x1) + 0.2, y1 + 0.2)
+    rect(x0 - 0.2, min(y0, y1) - 0.2, x0 + 0.2, max(y0, y1) + 0.2, METAL3)
+    rect(min(x0, x1) - 0.2, y1 - 0.2, max(x0, x1) + 0.2, y1 + 0.2, METAL3)
 
     # switch tree and the buffers that drive it
     switch = devices["switch"]
@@ -327,130 +251,124 @@ def draw(devices):
         for index, x_source in enumerate(sources):
             x = x_source - 0.15
             drawing.place(switch, x, y)
-            rect(METAL1, x + 0.04, y, x + 0.26, y + 0.95)
-            via(VIA1, x_source, y + SOURCE_VIA_Y)
-            rect(GATPOLY, x + 0.34, y - 0.60, x + 0.84, y)
-            rect(CONT, x + 0.51, y - 0.50, x + 0.67, y - 0.34)
-            rect(METAL1, x + 0.46, y - 0.92, x + 0.72, y - 0.29)
-            via(VIA1, x + 0.59, y - 0.77)
+            rect(x + 0.04, y, x + 0.26, y + 0.95, METAL1)
+            cut(x_source, y + SOURCE_VIA_Y, VIA1)
+            rect(x + 0.34, y - 0.60, x + 0.84, y, GATPOLY)
+            rect(x + 0.51, y - 0.50, x + 0.67, y - 0.34, CONT)
+            rect(x + 0.46, y - 0.92, x + 0.72, y - 0.29, METAL1)
+            cut(x + 0.59, y - 0.77, VIA1)
             bus = ON_Y if index % 2 == 0 else SEL_Y
-            rect(METAL2, x + 0.49, y + bus - 0.145, x + 0.69, y - 0.625)
-            via(VIA2, x + 0.59, y + bus)
-            rect(METAL1, x + 0.93, y + JOIN_Y[0], x + 1.13, y + 0.5)
+            rect(x + 0.49, y + bus - 0.145, x + 0.69, y - 0.625, METAL2)
+            cut(x + 0.59, y + bus, VIA2)
+            rect(x + 0.93, y + JOIN_Y[0], x + 1.13, y + 0.5, METAL1)
         for index, x_out in enumerate(outputs):
             a, b = sources[2 * index] - 0.15, sources[2 * index + 1] - 0.15
-            rect(METAL1, a + 0.93, y + JOIN_Y[0], b + 1.13, y + JOIN_Y[1])
-            via(VIA1, x_out, y + OUT_VIA_Y)
+            rect(a + 0.93, y + JOIN_Y[0], b + 1.13, y + JOIN_Y[1], METAL1)
+            cut(x_out, y + OUT_VIA_Y, VIA1)
             if level + 1 < len(levels) - 1:
-                rect(METAL2, x_out - 0.1, tree_y[level + 1] + SOURCE_VIA_Y - 0.145, x_out + 0.1,
-                     y + OUT_VIA_Y + 0.145)
+                rect(x_out - 0.1, tree_y[level + 1] + SOURCE_VIA_Y - 0.145, x_out + 0.1,
+                     y + OUT_VIA_Y + 0.145, METAL2)
 
         # gate buses on Metal3, from the buffer to the last switch
         buffer_y = y - 2.65
         on_end = max(sources[0::2]) - 0.15 + 0.69
         sel_end = max(sources[1::2]) - 0.15 + 0.69
-        rect(METAL3, BUFFER_X + 0.47, y + ON_Y - 0.15, on_end + 0.1, y + ON_Y + 0.15)
-        rect(METAL3, BUFFER_X + BUFFER_STEP + 0.47, y + SEL_Y - 0.15, sel_end + 0.1, y + SEL_Y + 0.15)
+        rect(BUFFER_X + 0.47, y + ON_Y - 0.15, on_end + 0.1, y + ON_Y + 0.15, METAL3)
+        rect(BUFFER_X + BUFFER_STEP + 0.47, y + SEL_Y - 0.15, sel_end + 0.1, y + SEL_Y + 0.15, METAL3)
         draw_buffer(drawing, devices, level, BUFFER_X, buffer_y)
 
         # substrate strip under the row, rail to rail
-        strip_left, strip_right = LEFT_VSS[0], RIGHT_VSS[1]
-        rect(ACTIV, strip_left, y + STRIP_Y[0], strip_right, y + STRIP_Y[1])
-        rect(PSD, strip_left - 0.1, y + STRIP_Y[0] - 0.1, strip_right + 0.1, y + STRIP_Y[1] + 0.1)
-        rect(METAL1, strip_left, y + STRIP_Y[0], strip_right, y + STRIP_Y[1])
-        drawing.contacts(LEFT_VSS[1] + 0.3, RIGHT_VSS[0] - 0.3, y + sum(STRIP_Y) / 2)
+        drawing.tap(LEFT_VSS[0], y + STRIP_Y[0], RIGHT_VSS[1], y + STRIP_Y[1],
+                    contacts=contact_row(LEFT_VSS[1] + 0.3, RIGHT_VSS[0] - 0.3, y + sum(STRIP_Y) / 2))
 
     # vref from the last level to the MIM's top plate
     vref_x = levels[-1][0]
     last_y = tree_y[len(levels) - 2]
     pad_x0, pad_y0, pad_x1, pad_y1 = VREF_PAD
     route_y = (pad_y0 + pad_y1) / 2
-    rect(METAL2, vref_x - 0.15, route_y - 0.15, vref_x + 0.15, last_y + OUT_VIA_Y + 0.145)
-    rect(METAL2, vref_x - 0.15, route_y - 0.15, pad_x0, route_y + 0.15)
-    drawing.pin("vref", METAL2, vref_x - 0.15, route_y - 0.15, vref_x + 0.15, route_y + 0.15)
+    rect(vref_x - 0.15, route_y - 0.15, vref_x + 0.15, last_y + OUT_VIA_Y + 0.145, METAL2)
+    rect(vref_x - 0.15, route_y - 0.15, pad_x0, route_y + 0.15, METAL2)
+    drawing.label("vref", vref_x - 0.15, route_y - 0.15, vref_x + 0.15, route_y + 0.15, METAL2)
     for layer in (METAL2, METAL3, METAL4, METAL5):
-        rect(layer, *VREF_PAD)
+        rect(*VREF_PAD, layer)
+
+    # at most three cuts a side, so the wider spacing of larger arrays never applies
     for layer in (VIA2, VIA3, VIA4):
-        drawing.via_array(layer, *VREF_PAD)
-    drawing.via_array(TOPVIA1, *VREF_PAD, size=TOP_VIA_SIZE, space=TOP_VIA_SPACE, margin=0.37)
-    rect(TOPMETAL1, pad_x0 - 0.3, pad_y0 - 0.42, pad_x1 + 0.3, CAP_Y + 1.0)
+        drawing.cuts(*VREF_PAD, layer, most=3)
+    drawing.cuts(*VREF_PAD, TOPVIA1, size=TOP_VIA_SIZE, space=TOP_VIA_SPACE, margin=0.37, most=3)
+    rect(pad_x0 - 0.3, pad_y0 - 0.42, pad_x1 + 0.3, CAP_Y + 1.0, TOPMETAL1)
     draw_filter(drawing, devices)
 
-    top = max(r["y"] + r["l"] for r in rows) + OUTLINE + 0.5
+    top = max(r["y"] + r["l"] for r in rows) + RPPD_OUTLINE + 0.5
     bottom = route_y - 1.0
     draw_clamp(drawing, devices, columns)
     draw_rails(drawing, tree_y, top, bottom)
-    return drawing.cell
+    return drawing
 
 
 def draw_buffer(drawing, devices, bit, x, y):
     """Two inverters: trim to on, on to sel. Their drains carry the Metal3 gate buses."""
-    rect, via = drawing.rect, drawing.via
+    rect, cut = drawing.rect, drawing.cut
     p_y = 1.3
     for step in (0, 1):
         bx = x + step * BUFFER_STEP
         drawing.place(devices["buffer_n"], bx, y)
         drawing.place(devices["buffer_p"], bx, y + p_y)
-        rect(GATPOLY, bx + 0.34, y + 0.40, bx + 0.47, y + p_y)
-        rect(GATPOLY, bx + 0.03, y + 0.65, bx + 0.47, y + 0.95)
-        rect(CONT, bx + 0.10, y + 0.72, bx + 0.26, y + 0.88)
-        rect(METAL1, bx + 0.05, y + 0.55, bx + 0.31, y + 1.05)
-        rect(METAL1, bx + 0.555, y, bx + 0.765, y + p_y + 0.6)
-        rect(METAL1, bx + 0.07, y - 0.35, bx + 0.23, y + 0.3)
-        rect(METAL1, bx + 0.07, y + p_y, bx + 0.23, y + 2.40)
+        rect(bx + 0.34, y + 0.40, bx + 0.47, y + p_y, GATPOLY)
+        rect(bx + 0.03, y + 0.65, bx + 0.47, y + 0.95, GATPOLY)
+        rect(bx + 0.10, y + 0.72, bx + 0.26, y + 0.88, CONT)
+        rect(bx + 0.05, y + 0.55, bx + 0.31, y + 1.05, METAL1)
+        rect(bx + 0.555, y, bx + 0.765, y + p_y + 0.6, METAL1)
+        rect(bx + 0.07, y - 0.35, bx + 0.23, y + 0.3, METAL1)
+        rect(bx + 0.07, y + p_y, bx + 0.23, y + 2.40, METAL1)
 
     # trim in, on to the second inverter, both outputs up to Metal3
-    via(VIA1, x + 0.18, y + 0.70)
-    rect(METAL2, PIN_X, y + 0.60, x + 0.325, y + 0.80)
-    drawing.pin(f"trim{bit}", METAL2, PIN_X, y + 0.60, PIN_X + 0.5, y + 0.80)
-    rect(METAL1, x + 0.555, y + 0.62, x + BUFFER_STEP + 0.31, y + 0.98)
+    cut(x + 0.18, y + 0.70, VIA1)
+    rect(PIN_X, y + 0.60, x + 0.325, y + 0.80, METAL2)
+    drawing.label(f"trim{bit}", PIN_X, y + 0.60, PIN_X + 0.5, y + 0.80, METAL2)
+    rect(x + 0.555, y + 0.62, x + BUFFER_STEP + 0.31, y + 0.98, METAL1)
     for step, out_y in ((0, 1.2), (1, 0.6)):
         ox = x + step * BUFFER_STEP + 0.66
-        via(VIA1, ox, y + out_y)
-        rect(METAL2, ox - 0.19, y + out_y - 0.19, ox + 0.19, y + out_y + 0.19)
-        via(VIA2, ox, y + out_y)
+        cut(ox, y + out_y, VIA1)
+        rect(ox - 0.19, y + out_y - 0.19, ox + 0.19, y + out_y + 0.19, METAL2)
+        cut(ox, y + out_y, VIA2)
 
     # vss rail over a substrate tie, vdd rail over a well tie
     right = x + BUFFER_STEP + 0.81
-    rect(METAL1, x - 0.2, y - 0.75, LEFT_VSS[0], y - 0.35)
-    rect(ACTIV, x, y - 0.70, right, y - 0.40)
-    rect(PSD, x - 0.1, y - 0.80, right + 0.1, y - 0.30)
-    drawing.contacts(x + 0.1, right - 0.1, y - 0.55)
-    rect(METAL1, VDD_RAIL[0], y + 2.40, right + 0.2, y + 2.80)
-    rect(ACTIV, x, y + 2.45, right, y + 2.75)
-    drawing.contacts(x + 0.1, right - 0.1, y + 2.60)
-    rect(NWELL, x - 0.31, y + p_y - 0.31, x + BUFFER_STEP + 1.12, y + 3.0)
+    drawing.tap(x, y - 0.70, right, y - 0.40, metal=(x - 0.2, y - 0.75, LEFT_VSS[0], y - 0.35),
+                contacts=contact_row(x + 0.1, right - 0.1, y - 0.55))
+    drawing.tap(x, y + 2.45, right, y + 2.75, well=True, metal=(VDD_RAIL[0], y + 2.40, right + 0.2, y + 2.80),
+                contacts=contact_row(x + 0.1, right - 0.1, y + 2.60))
+    rect(x - 0.31, y + p_y - 0.31, x + BUFFER_STEP + 1.12, y + 3.0, NWELL)
 
 
 def draw_clamp(drawing, devices, columns):
     """Diode-connected hv nMOS from node T to vss, beside the string's top end."""
-    rect, via = drawing.rect, drawing.via
+    rect, cut = drawing.rect, drawing.cut
     x, y = CLAMP_X, CLAMP_Y
     drawing.place(devices["clamp"], x, y)
     fingers = [(0.34, 1.34), (1.72, 2.72), (3.1, 4.1), (4.48, 5.48)]
     sources, drains = (0.07, 2.83, 5.59), (1.45, 4.21)
-    rect(GATPOLY, x + fingers[0][0], y + 10.18, x + fingers[-1][1], y + 10.62)
+    rect(x + fingers[0][0], y + 10.18, x + fingers[-1][1], y + 10.62, GATPOLY)
     for g0, g1 in fingers:
-        rect(CONT, x + (g0 + g1) / 2 - 0.08, y + 10.32, x + (g0 + g1) / 2 + 0.08, y + 10.48)
+        rect(x + (g0 + g1) / 2 - 0.08, y + 10.32, x + (g0 + g1) / 2 + 0.08, y + 10.48, CONT)
     for d in drains:
-        rect(METAL1, x + d, y + 10.0, x + d + 0.16, y + 10.22)
+        rect(x + d, y + 10.0, x + d + 0.16, y + 10.22, METAL1)
     for s in sources:
-        rect(METAL1, x + s, y - 0.22, x + s + 0.16, y)
-    rect(METAL1, RIGHT_VSS[1] + 0.5, y + 10.22, x + 5.82, y + 10.82)
-    rect(METAL1, RIGHT_VSS[1], y - 1.2, x + 5.82, y - 0.22)
-    rect(ACTIV, x, y - 1.1, x + 5.82, y - 0.8)
-    rect(PSD, x - 0.1, y - 1.2, x + 5.92, y - 0.7)
-    drawing.contacts(x + 0.1, x + 5.72, y - 0.95)
-    rect(TGO, x - 0.6, y - 1.5, x + 6.42, y + 11.2)
+        rect(x + s, y - 0.22, x + s + 0.16, y, METAL1)
+    rect(RIGHT_VSS[1] + 0.5, y + 10.22, x + 5.82, y + 10.82, METAL1)
+    drawing.tap(x, y - 1.1, x + 5.82, y - 0.8, metal=(RIGHT_VSS[1], y - 1.2, x + 5.82, y - 0.22),
+                contacts=contact_row(x + 0.1, x + 5.72, y - 0.95))
+    rect(x - 0.6, y - 1.5, x + 6.42, y + 11.2, TGO)
 
     # node T from the string's top head, and its pin
     head = [c for c in columns if c["top"] == "t"][0]
     y0, y1 = head_band(head, "top")
     riser = RIGHT_VSS[1] + 0.8
-    rect(METAL2, tap_x(TAPS - 1), y0, riser + 0.1, y1)
-    rect(METAL2, riser - 0.1, y0, riser + 0.1, y + 10.52 + 0.145)
-    via(VIA1, riser, y + 10.52)
-    drawing.pin("t", METAL2, riser - 0.1, y1 + 1.0, riser + 0.1, y1 + 1.5)
+    rect(tap_x(TAPS - 1), y0, riser + 0.1, y1, METAL2)
+    rect(riser - 0.1, y0, riser + 0.1, y + 10.52 + 0.145, METAL2)
+    cut(riser, y + 10.52, VIA1)
+    drawing.label("t", riser - 0.1, y1 + 1.0, riser + 0.1, y1 + 1.5, METAL2)
 
 
 def draw_filter(drawing, devices):
@@ -458,44 +376,31 @@ def draw_filter(drawing, devices):
     rect = drawing.rect
     drawing.place(devices["filter"], CAP_X, CAP_Y)
     plate_y0, plate_y1 = CAP_Y - 0.6, CAP_Y + CAP_SIDE + 0.6
-    rect(METAL5, RIGHT_VSS[0], plate_y0, CAP_X, plate_y1)
+    rect(RIGHT_VSS[0], plate_y0, CAP_X, plate_y1, METAL5)
     for layer in (METAL2, METAL3, METAL4):
-        rect(layer, RIGHT_VSS[0], plate_y0 + 0.5, RIGHT_VSS[1], plate_y1 - 0.5)
+        rect(RIGHT_VSS[0], plate_y0 + 0.5, RIGHT_VSS[1], plate_y1 - 0.5, layer)
     for y in (plate_y0 + 1.0, (plate_y0 + plate_y1) / 2, plate_y1 - 3.0):
         for layer in (VIA1, VIA2, VIA3, VIA4):
-            drawing.via_array(layer, RIGHT_VSS[0], y, RIGHT_VSS[1], y + 2.0)
+            drawing.cuts(RIGHT_VSS[0], y, RIGHT_VSS[1], y + 2.0, layer, most=3)
 
 
 def draw_rails(drawing, tree_y, top, bottom):
     rect = drawing.rect
     for x0, x1 in (LEFT_VSS, RIGHT_VSS):
-        rect(METAL1, x0, bottom, x1, top)
-        rect(ACTIV, x0 + 0.1, bottom + 0.1, x1 - 0.1, top - 0.1)
-        rect(PSD, x0, bottom, x1, top)
-        for y in range(int((top - bottom - 0.4) // 0.5)):
-            for x in (x0 + 0.3, x1 - 0.3):
-                drawing.square(CONT, x, bottom + 0.3 + y * 0.5, 0.16)
-    drawing.pin("vss", METAL1, LEFT_VSS[0], top - 1.0, LEFT_VSS[1], top)
+        drawing.tap(x0 + 0.1, bottom + 0.1, x1 - 0.1, top - 0.1, metal=(x0, bottom, x1, top),
+                    contacts=[(x, bottom + 0.3 + k * 0.5) for k in range(int((top - bottom - 0.4) // 0.5))
+                              for x in (x0 + 0.3, x1 - 0.3)])
+    drawing.label("vss", LEFT_VSS[0], top - 1.0, LEFT_VSS[1], top, METAL1)
     vdd_top = tree_y[0] - 2.65 + 2.80
     vdd_bottom = tree_y[-2] - 2.65 + 2.40
-    rect(METAL1, VDD_RAIL[0], vdd_bottom, VDD_RAIL[1], vdd_top)
-    drawing.pin("vdd", METAL1, VDD_RAIL[0], vdd_top - 1.0, VDD_RAIL[1], vdd_top)
+    rect(VDD_RAIL[0], vdd_bottom, VDD_RAIL[1], vdd_top, METAL1)
+    drawing.label("vdd", VDD_RAIL[0], vdd_top - 1.0, VDD_RAIL[1], vdd_top, METAL1)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default=str(ROOT / "build/gds/trim_ladder.gds"))
-    args = parser.parse_args()
-
-    devices = pcells(ROOT / "build/layout/trim_ladder")
-    cell = draw(devices)
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("trim_ladder", unit=1e-6, precision=1e-9)
-    library.add(cell, *devices.values())
-    library.write_gds(str(gds))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"trim_ladder: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    args = arguments(__doc__, "trim_ladder")
+    devices = kit_devices(device_requests(), ROOT / "build/layout/trim_ladder_pcells.gds")
+    draw(devices).write(args.gds)
     return 0
 
 

@@ -1,25 +1,17 @@
 #!/usr/bin/env python3
 """Draws the unit array into build/gds/unit_array.gds and writes its wiring to ip/unit_array_wiring.spice."""
 
-import argparse
 import sys
 from pathlib import Path
 
-import gdstk
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_unit_array import BITS, GRID, UNIT_L, UNIT_W, placement  # noqa: E402
 sys.path.insert(0, str(ROOT / "layout"))
-import kit_pcells  # noqa: E402
-from kit_pcells import (  # noqa: E402  the kit's GDS layers
-    ACTIV, GATPOLY, CONT, PSD, METAL1, VIA1, METAL2, VIA2, METAL3, PIN, TEXT)
-
-# Typical sheet resistance (RPSQ) and resistance per via (RPV), in ohm, from the kit's
-# interconnect technology file, libs.tech/parasitics/itf/sg13g2_typ.itf
-SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "TopMetal1": 0.018}
-VIA = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+from drawing import SHEET, TAP_ACTIV, TAP_METAL, VIA, Drawing, arguments, kit_devices, via_array  # noqa: E402
+from kit_pcells import GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3  # noqa: E402
 
 # unit cell, in um, with the PCell's active at (0, 0)-(4.48, 1.0)
 DEVICE_BOX = ((0.0, -0.18), (4.48, 1.18))
@@ -37,8 +29,6 @@ FINGER_END = 0.16
 TRACK_SPACE = 0.3
 TRACK_WIDTH = {5: 1.0, 4: 0.8, 3: 0.8, 2: 0.6}
 THIN_TRACK = 0.3
-VIA_SIZE, VIA_SPACE, VIA_MARGIN = 0.19, 0.22, 0.05
-TAP_WIDTH, TAP_METAL, TAP_IMPLANT = 0.36, 0.26, 0.56
 TAP_X = (DEVICE_BOX[1][0] - PITCH_X) / 2
 BAR_HEIGHT = 1.0
 PIN_Y = (-3.0, -1.0)
@@ -157,67 +147,44 @@ def plan():
             "top": top, "left": left, "right": right, "trunks": trunks}
 
 
-def via_array(x0, x1, y0, y1):
-    """Centres of the vias that fit in a box, with the enclosure margin."""
-    def fit(a, b):
-        count = int((b - a - 2 * VIA_MARGIN + VIA_SPACE) // (VIA_SIZE + VIA_SPACE))
-        if count < 1:
-            return []
-        start = (a + b - count * VIA_SIZE - (count - 1) * VIA_SPACE + VIA_SIZE) / 2
-        return [round(start + i * (VIA_SIZE + VIA_SPACE), 3) for i in range(count)]
-    return [(x, y) for x in fit(x0, x1) for y in fit(y0, y1)]
-
-
 def read_device(path):
-    cells = [c for c in gdstk.read_gds(str(path)).cells if c.name == "unit_nmos"]
-    if len(cells) != 1:
-        raise SystemExit(f"{path}: no unit_nmos cell")
-    device = cells[0]
+    params = {"model": "sg13_lv_nmos", "w": UNIT_W, "l": UNIT_L, "ng": "1"}
+    device = kit_devices({"unit_nmos": ("nmos", params)}, path)["unit_nmos"]
     box = tuple(tuple(round(v, 3) for v in corner) for corner in device.bounding_box())
     if box != DEVICE_BOX:
         raise SystemExit(f"{path}: the PCell's outline {box} is not the {DEVICE_BOX} this script expects")
-
-    # The PCell's own pin shapes and labels would become ports of the array, so only its
-    # drawn shapes are kept.
-    device.filter([(layer, PIN) for layer in (METAL1, GATPOLY)], remove=True)
-    device.remove(*device.labels)
     return device
 
 
 def unit_cell(device, dummy):
     """The device with its gate contact; a dummy also gets jumpers to the vss strips."""
-    cell = gdstk.Cell("dummy" if dummy else "unit")
-    cell.add(gdstk.Reference(device))
-    cell.add(gdstk.rectangle((2.06, 1.0), (2.42, 1.40), layer=GATPOLY))
-    cell.add(gdstk.rectangle((2.16, 1.16), (2.32, 1.32), layer=CONT))
-    cell.add(gdstk.rectangle((GATE_X[0], GATE_PAD_Y[0]), (GATE_X[1], GATE_PAD_Y[1]), layer=METAL1))
+    unit = Drawing("dummy" if dummy else "unit")
+    unit.place(device, 0, 0)
+    unit.rect(2.06, 1.0, 2.42, 1.40, GATPOLY)
+    unit.rect(2.16, 1.16, 2.32, 1.32, CONT)
+    unit.rect(GATE_X[0], GATE_PAD_Y[0], GATE_X[1], GATE_PAD_Y[1], METAL1)
     if dummy:
         strip = TAP_METAL / 2
-        cell.add(gdstk.rectangle((TAP_X - strip, 0.0), (SOURCE_X[1], 0.3), layer=METAL1))
-        cell.add(gdstk.rectangle((DRAIN_X[0], 0.0), (DRAIN_X[1], GATE_PAD_Y[1]), layer=METAL1))
-        cell.add(gdstk.rectangle((GATE_X[0], GATE_PAD_Y[0]), (PITCH_X + TAP_X + strip, GATE_PAD_Y[1]), layer=METAL1))
-    return cell
+        unit.rect(TAP_X - strip, 0.0, SOURCE_X[1], 0.3, METAL1)
+        unit.rect(DRAIN_X[0], 0.0, DRAIN_X[1], GATE_PAD_Y[1], METAL1)
+        unit.rect(GATE_X[0], GATE_PAD_Y[0], PITCH_X + TAP_X + strip, GATE_PAD_Y[1], METAL1)
+    return unit.cell
 
 
 def draw(layout, device):
-    cell = gdstk.Cell("unit_array")
+    drawing = Drawing("unit_array")
+    rect = drawing.rect
     unit = unit_cell(device, dummy=False)
     dummy = unit_cell(device, dummy=True)
     channels, band_y, trunks = layout["channels"], layout["band_y"], layout["trunks"]
     taps = {}
-
-    def rect(x0, y0, x1, y1, layer, datatype=0):
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-
-    def via(x, y, layer):
-        rect(x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2, layer)
 
     # units, fingers and Via1 to the tracks
     for (row, col), owner in sorted(layout["sites"].items()):
         mirrored = row % 2 == 1
         x = col * PITCH_X
         base = band_y[row] + (BAND - ACTIV_Y if mirrored else ACTIV_Y)
-        cell.add(gdstk.Reference(dummy if owner == "dummy" else unit, (x, base), x_reflection=mirrored))
+        drawing.place(dummy if owner == "dummy" else unit, x, base, x_reflection=mirrored)
         if owner == "dummy":
             continue
 
@@ -237,7 +204,7 @@ def draw(layout, device):
             ends = [local(ys[0]), local(ys[1]), middle - FINGER_END, middle + FINGER_END]
             x0, x1 = x + xs[0], x + xs[1]
             rect(x0, min(ends), x1, max(ends), METAL1)
-            via((x0 + x1) / 2, middle, VIA1)
+            drawing.cut((x0 + x1) / 2, middle, VIA1)
             taps.setdefault(net, []).append(
                 {"channel": channel["index"], "x": round((x0 + x1) / 2, 4), "finger": abs(middle - local(edge))}
             )
@@ -249,37 +216,29 @@ def draw(layout, device):
             xs = [t["x"] for t in taps[net] if t["channel"] == channel["index"]]
             t0, t1 = trunks[net]
             rect(min(xs + [t0]) - 0.25, y0, max(xs + [t1]) + 0.25, y1, METAL2)
-            vias = via_array(t0, t1, y0, y1)
-            for vx, vy in vias:
-                via(vx, vy, VIA2)
+            vias = drawing.cuts(t0, y0, t1, y1, VIA2)
             buses.append({"net": net, "channel": channel["index"], "y": (y0, y1), "vias": vias})
 
     # trunks on Metal3, down to the pins below the array
     for net, (x0, x1) in trunks.items():
         top = max(b["y"][1] for b in buses if b["net"] == net) + 0.25
         rect(x0, PIN_Y[0], x1, top, METAL3)
-        rect(x0, PIN_Y[0], x1, PIN_Y[1], METAL3, PIN)
-        cell.add(gdstk.Label(net, ((x0 + x1) / 2, sum(PIN_Y) / 2), layer=METAL3, texttype=TEXT))
+        drawing.label(net, x0, PIN_Y[0], x1, PIN_Y[1], METAL3)
 
     # substrate ties: p+ strips between the columns, joined by bars below and above
     left, right, top = layout["left"], layout["right"], layout["top"]
     for col in range(layout["rows"] + 1):
         x = left + col * PITCH_X
-        rect(x - TAP_WIDTH / 2, 0.2, x + TAP_WIDTH / 2, top + BAR_HEIGHT - 0.2, ACTIV)
-        rect(x - TAP_IMPLANT / 2, 0.1, x + TAP_IMPLANT / 2, top + BAR_HEIGHT - 0.1, PSD)
-        rect(x - TAP_METAL / 2, 0.0, x + TAP_METAL / 2, top + BAR_HEIGHT, METAL1)
-        for y in numpy.arange(1.5, top - 0.5, 1.0):
-            rect(x - 0.08, y - 0.08, x + 0.08, y + 0.08, CONT)
+        drawing.tap(x - TAP_ACTIV / 2, 0.2, x + TAP_ACTIV / 2, top + BAR_HEIGHT - 0.2,
+                    metal=(x - TAP_METAL / 2, 0.0, x + TAP_METAL / 2, top + BAR_HEIGHT),
+                    contacts=[(x, y) for y in numpy.arange(1.5, top - 0.5, 1.0)])
     for y in (0.0, top):
-        rect(left - 0.5, y, right + 0.5, y + BAR_HEIGHT, METAL1)
-        rect(left - 0.3, y + 0.2, right + 0.3, y + BAR_HEIGHT - 0.2, ACTIV)
-        rect(left - 0.4, y + 0.1, right + 0.4, y + BAR_HEIGHT - 0.1, PSD)
-        for x in numpy.arange(left - 0.1, right + 0.1, 0.5):
-            rect(x - 0.08, y + 0.42, x + 0.08, y + 0.58, CONT)
-    rect(left - 0.5, 0.0, right + 0.5, BAR_HEIGHT, METAL1, PIN)
-    cell.add(gdstk.Label("vss", ((left + right) / 2, BAR_HEIGHT / 2), layer=METAL1, texttype=TEXT))
+        drawing.tap(left - 0.3, y + 0.2, right + 0.3, y + BAR_HEIGHT - 0.2,
+                    metal=(left - 0.5, y, right + 0.5, y + BAR_HEIGHT),
+                    contacts=[(x, y + 0.5) for x in numpy.arange(left - 0.1, right + 0.1, 0.5)])
+    drawing.label("vss", left - 0.5, 0.0, right + 0.5, BAR_HEIGHT, METAL1)
 
-    return cell, [unit, dummy, device], taps, buses
+    return drawing, taps, buses
 
 
 def lumped_resistance(edges, taps, ground):
@@ -393,34 +352,13 @@ def wiring_netlist(layout, straps):
     return "\n".join(lines)
 
 
-def pcell(path):
-    kit_pcells.draw([{"path": path, "name": "unit_nmos", "pcell": "nmos",
-                      "params": {"model": "sg13_lv_nmos", "w": UNIT_W, "l": UNIT_L, "ng": "1"}}],
-                    path.with_suffix(".json"))
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default=str(ROOT / "build/gds/unit_array.gds"))
-    parser.add_argument("--wiring", default=str(ROOT / "ip/unit_array_wiring.spice"))
-    args = parser.parse_args()
-
-    work = ROOT / "build/layout"
-    work.mkdir(parents=True, exist_ok=True)
-    pcell(work / "unit_nmos.gds")
-    device = read_device(work / "unit_nmos.gds")
-
+    args = arguments(__doc__, "unit_array", wiring=True)
+    device = read_device(ROOT / "build/layout/unit_nmos.gds")
     layout = plan()
-    cell, cells, taps, buses = draw(layout, device)
-    gds = Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("unit_array", unit=1e-6, precision=1e-9)
-    library.add(cell, *cells)
-    library.write_gds(str(gds))
-
+    drawing, taps, buses = draw(layout, device)
+    drawing.write(args.gds)
     Path(args.wiring).write_text(wiring_netlist(layout, strap_resistance(layout, taps, buses)))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"unit_array: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return 0
 
 
