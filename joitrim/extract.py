@@ -158,3 +158,21 @@ def device(path, name):
                     return field, " ".join(fields[index + 1:])
             raise MeasurementError(f"{path}: {name} has no device model")
     raise MeasurementError(f"{path}: no instance {name}")
+
+
+def nodesets(columns):
+    """.nodeset lines for the nodes inside subcircuits of an operating point from read_named.
+
+    Top-level nodes are left out, because many are held by sources, where KLU has no
+    diagonal element for a nodeset, and internal device nodes (#) and branch currents are
+    not nodes."""
+    lines = []
+    for name, values in columns.items():
+        if "." not in name or "#" in name or "(" in name or "branch" in name:
+            continue
+        if len(values) != 1:
+            raise MeasurementError(f"{name}: {len(values)} values for one operating point")
+        lines.append(f".nodeset v({name})={values[0]:.10g}")
+    if not lines:
+        raise MeasurementError("no subcircuit node in the operating point")
+    return lines

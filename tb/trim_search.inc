@@ -3,7 +3,9 @@
 * applied and the output handed to vforce. trim_out keeps V(out) of the accepted trial.
 * Vectors are made before the first analysis, so they live in the const plot.
 set num_threads=1
-option method=gear reltol=1e-4
+* Every operating point of the search fails Newton from the initial guess and ends in gmin
+* stepping, so the first Newton run is skipped (noopiter). The operating points are the same.
+option method=gear reltol=1e-4 noopiter
 let trim = 0
 let step = 32
 let trial = 0

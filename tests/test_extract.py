@@ -123,3 +123,21 @@ def test_device_line():
     assert size == "w=1u l=3.8u"
     with pytest.raises(MeasurementError, match="no instance"):
         extract.device(CASES / "wiring.spice", "xnone")
+
+
+def test_nodesets_keep_subcircuit_nodes(tmp_path):
+    table = tmp_path / "op.txt"
+    table.write_text("vddh xip.x xip.xamp.mirror xip.x1.m#dint vout#branch\n"
+                     " 3.3 0.194 2.324 0.5 -1e-3\n")
+    lines = extract.nodesets(extract.read_named(table))
+    assert lines == [".nodeset v(xip.x)=0.194", ".nodeset v(xip.xamp.mirror)=2.324"]
+
+
+def test_nodesets_refuse_a_sweep_or_no_node(tmp_path):
+    table = tmp_path / "op.txt"
+    table.write_text("v-sweep xip.x\n0 0.1\n1 0.2\n")
+    with pytest.raises(MeasurementError):
+        extract.nodesets(extract.read_named(table))
+    table.write_text("vddh vout#branch\n3.3 -1e-3\n")
+    with pytest.raises(MeasurementError):
+        extract.nodesets(extract.read_named(table))
