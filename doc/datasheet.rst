@@ -123,7 +123,7 @@ Operating conditions
      - calibration needs vddh above about 2.65 V (head_ok, design review S1)
    * - vdd
      - 1.08 to 1.32 V
-     - full scale moves about 2% per 100 mV of vdd after calibration
+     - full scale moves by up to about 2.6% over the range after calibration (note below)
    * - temperature
      - 0 to 85 C
      -

@@ -517,3 +517,54 @@ For the HFCS run the sink fixture's matrix switched the electrode onto a node m,
 'timestep too small' in the calibration, at 40.5 us with a 100 ns step limit ('trouble
 with node vmode#branch') and at 33.5 us with 20 ns. The matrix is wired to out directly
 again, as before, while the stage is out of the analog top.
+
+Loop bench operating points
+---------------------------
+The loop bench ran 63 AC analyses a corner, and each one's operating point fell back to
+gmin stepping, so the bench took 150 s at tt (450 s over the three corners, and as much
+again for the planted limiter fault). The trim is fixed once the search is done, so a
+nodeset taken there holds for every code (see "DC operating points need gmin stepping").
+The bench is now two runs of `tb/loop.py`: the search writes the operating point at code
+12, and the second run starts every code's operating point from it. At tt and ff_hot all
+63 converge directly and at ss_cold 9 fall back, so a corner takes about 66 s, with the same
+margins (69.569 degrees at tt, against 69.5686 before). From the point at code 63, 35 of the
+63 codes still fell back at tt. Nodesets on top-level nodes stopped the run with 'out of
+memory', because KLU has no diagonal element for a node that only sources touch, so the
+nodeset covers the nodes inside subcircuits only.
+
+Trim sweeps with blended bits
+-----------------------------
+A bench decoder whose bits moved linearly between whole trims let a DC sweep in quarter
+steps continue from point to point on a mismatch sample (2 of 61 points fell back to gmin
+stepping, against 16 of 16 in whole steps). At the nominal corners 9 of 33 points still
+fell back, so the coverage sweep would have been no faster, and on the ladder bench the
+taps read through the quarter steps differed from those of whole steps by up to 0.03%,
+within the Newton tolerance, which would have moved the tap steps for no reason in the
+design. It was not kept. The
+trim search skips the first Newton run (noopiter) instead, which saves about 11% of a
+linearity sample with the same figures.
+
+Bias generator's first drawing
+------------------------------
+The first floorplan counted a net twice where it appeared on two strips of one island (the
+source of xmn2, the drain of xmn10), which added empty tracks to the nMOS row. Each island's
+nets are now counted once, and xmn2, xms3 and xmn10 are split into 5 um fingers, which took
+the block from 9050 to 8456 um2. R1 as four 46.75 um segments then set the block's width,
+and six segments brought it to 7751 um2. Every segment adds the kit's 70 ohm of end
+resistance, so the drawn R1 is 0.73% above its schematic (0.44% with four), I_0 is about
+0.7% lower and the calibrated trim moves up by about half a tap, which the trim range has
+room for.
+
+Level shifters' and code driver's first drawings
+------------------------------------------------
+The first rows failed DRC in five ways. The pMOS cells' implant boxes stood 0.24 um apart
+(pSD.b), so one pSD rectangle now covers each row. Drain pads on 0.3 um strips, gate pads
+and short tracks were under the minimum metal area (M1.d, M2.d, M3.d), so pads grow into
+the gaps and every wire is at least 0.75 um long. Two Via2 overlapped where an hv nMOS and
+an hv pMOS drain of one net stand 0.05 um apart (V2.a), and such terminals now share one
+riser. The vss tie ran out to the edge of the thick oxide (TGO.a) and now stops 0.27 um
+inside it. In level_up the weak pMOS's gate riser came within 0.18 um of the vddh stack.
+LVS found two faults that DRC did not: level_down's output was left open, because the
+router took only the nets named to it, and level_up's MIM top plates were open, because
+their TopMetal1 tab was drawn on the wrong side of the plate. The kit's lv pMOS cell draws
+its strips and gate twice, so the shared terminal reader keeps each one once.

@@ -152,8 +152,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        crossings) and the read-back of run through level_up and a level_down (``run_ok``)
        join the start conditions. run itself rises only once bias_ok and vdd_ok are seen,
        and the cascode gate is held low in the analog unless bias_gen's ok is high too.
-       Because full scale moves about 2% per 100 mV of vdd, a vdd seen coming up after
-       vddh (vdd_ok low with bias_ok high) gets 1024 clocks of vdd-good before the search
+       Because a calibration on a rising vdd holds a trim for the wrong gate drive, a vdd
+       seen coming up after vddh (vdd_ok low with bias_ok high) gets 1024 clocks of vdd-good before the search
        (see the design notes).
      - Controller testbench cases E1. The sink with vddh up, vdd over 1 ms and rst_n
        released at 0.85 V (``make review-ramps``, power 4) at the three corners, recorded

@@ -41,10 +41,10 @@ module joitrim_ctrl (
   localparam int RESUME_CYCLES = 20;
 
 
-  // The full scale moves about 2% per 100 mV of vdd, so a calibration taken on a rising
-  // vdd reads high. When vdd_ok is seen low while bias_ok is high, vdd is still coming up
-  // after vddh, and we wait until vdd-good has held for 1 ms, the slowest vdd ramp we
-  // allow. vddh coming up last raises both flags together and needs no such wait.
+  // A calibration taken on a rising vdd holds a trim for the wrong gate drive. When vdd_ok
+  // is seen low while bias_ok is high, vdd is still coming up after vddh, and we wait
+  // until vdd-good has held for 1 ms, the slowest vdd ramp we allow. vddh coming up last
+  // raises both flags together and needs no such wait.
   localparam int RAMP_CYCLES = 1024;
 
   // The wait for the start conditions must outlast the slowest vddh ramp (about 4 ms)

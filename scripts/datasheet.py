@@ -68,12 +68,12 @@ class Row:
         unit = f" {self.unit}" if self.unit else ""
         if self.minimum is not None and self.maximum is not None:
             if self.minimum == -self.maximum:
-                return f"±{number(self.maximum)}{unit}"
-            return f"{number(self.minimum)} to {number(self.maximum)}{unit}"
+                return f"±{bound(self.maximum)}{unit}"
+            return f"{bound(self.minimum)} to {bound(self.maximum)}{unit}"
         if self.maximum is not None:
-            return f"{at_most} {number(self.maximum)}{unit}"
+            return f"{at_most} {bound(self.maximum)}{unit}"
         if self.minimum is not None:
-            return f"{at_least} {number(self.minimum)}{unit}"
+            return f"{at_least} {bound(self.minimum)}{unit}"
         return "none"
 
 
@@ -154,16 +154,18 @@ def wrap(text):
     return textwrap.fill(text, WIDTH, break_long_words=False, break_on_hyphens=False)
 
 
+def bound(value):
+    """A limit as the configuration gives it."""
+    return f"{value:g}"
+
+
 def number(value):
-    """Three significant digits, with no exponent in the usual range."""
-    if value == 0:
-        return "0"
+    """Three significant digits, with no exponent in the usual range; whole numbers as they are."""
+    if value == round(value) and abs(value) < 1e6:
+        return f"{value:.0f}"
     if 1e-4 <= abs(value) < 1e6:
         digits = max(0, 2 - math.floor(math.log10(abs(value))))
-        text = f"{value:.{digits}f}"
-        if "." in text:
-            text = text.rstrip("0").rstrip(".")
-        return text
+        return f"{value:.{digits}f}"
     return f"{value:.3g}"
 
 
@@ -498,7 +500,7 @@ def status_block(figures, runs, pending):
             area = (block.report or {}).get("figures", {}).get(f"{cell}.area_um2")
             if area:
                 areas[cell] = area
-    drawn = ", ".join(f"{cell} ({number(areas[cell])} um2)" if cell in areas else cell
+    drawn = ", ".join(f"{cell} ({areas[cell]:.0f} um2)" if cell in areas else cell
                       for cell in joitrim.extracted) or "none"
     state = f"drawn: {drawn}, extracted in every bench; every other block is simulated as its schematic"
     block_labels = ", ".join(f"{block.label}" for block in blocks) or "no block run"

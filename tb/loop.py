@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Regulation loop bench: loop gain opened at the sense line at every code 1 to 63."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from joitrim import extract  # noqa: E402
+from joitrim.bench import BenchError, env, run  # noqa: E402
 from joitrim.measure import MeasurementError  # noqa: E402
 
 # From the kit's initial guess every operating point of the code loop fell back to gmin
@@ -114,29 +113,6 @@ echo "pm_deg = $&pm"
 """
 
 FIGURES = ("unregulated_codes", "worst_code", "ugf_mhz", "pm_deg")
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave nothing to read."""
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|too small|aborted", output, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"{name}: ngspice failed, see {log}")
-    return output
 
 
 def figure(output, name):

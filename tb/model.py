@@ -3,15 +3,14 @@
 transistors gives the trim at which the two are compared."""
 
 import json
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from joitrim import extract  # noqa: E402
+from joitrim import bench, extract  # noqa: E402
+from joitrim.bench import BenchError, env  # noqa: E402
 from joitrim.measure import MeasurementError, comparator, read_columns  # noqa: E402
 from joitrim.model import Draw, Model, ParameterError, agreement_pct  # noqa: E402
 
@@ -19,17 +18,6 @@ SAMPLES = 100
 NOISE_BAND = (100.0, 1e6)
 R_CAL = 2.00e3
 V_CAL = 2.000
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave nothing to read."""
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 class Bench:
@@ -50,16 +38,7 @@ class Bench:
                 f"vcal calref_s 0 {self.vddh - V_CAL}\nrref calref_s calref 100\n")
 
     def run(self, name, text, cwd=ROOT):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out,
-                                    stderr=subprocess.STDOUT)
-        output = log.read_text()
-        if result.returncode != 0 or re.search(r"^\s*Error|too small|aborted", output, re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"{name}: ngspice failed, see {log}")
-        return output
+        return bench.run(self.folder, name, text, cwd)
 
     def data(self, name):
         return self.folder / f"{name}.txt"

@@ -1,4 +1,4 @@
-"""Writes a small PNG of the drawn unit array with the kit's layer colours (run by KLayout's Python)."""
+"""Writes a small PNG of a drawn block with the kit's layer colours (run by KLayout's Python)."""
 
 import os
 import sys

@@ -226,8 +226,8 @@ then decides one trim bit every four clocks from the MSB (the range check takes 
 trial), and the result is the largest trim whose full-scale current is at most 1.000 mA.
 Calibration takes 46 clocks from the release of rst_n. The settle count and the clocks a
 decision come from the measured settling of the bias, Vref and a trial's trim step, with a
-margin of two (rows `ready_settle`, `range_settle` and `trial_settle`). Full scale moves about 2% per 100 mV of vdd, so when vdd is seen coming
-up after vddh (vdd_ok low while bias_ok is high), the search waits until vdd-good has held
+margin of two (rows `ready_settle`, `range_settle` and `trial_settle`). A calibration taken on a rising vdd would hold a trim for the wrong gate
+drive, so when vdd is seen coming up after vddh (vdd_ok low while bias_ok is high), the search waits until vdd-good has held
 for 1024 clocks, the slowest vdd ramp allowed (1 ms).
 
 A lost condition during the range check or the search aborts it, and a second abort, a
