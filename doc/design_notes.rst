@@ -568,3 +568,14 @@ LVS found two faults that DRC did not: level_down's output was left open, becaus
 router took only the nets named to it, and level_up's MIM top plates were open, because
 their TopMetal1 tab was drawn on the wrong side of the plate. The kit's lv pMOS cell draws
 its strips and gate twice, so the shared terminal reader keeps each one once.
+
+Trim search in three operating points
+-------------------------------------
+The benches' trim search stepped through the SAR's six trials, and each trial's operating
+point fell back to gmin stepping, so the search took two thirds of a linearity sample. The
+SAR keeps the largest trim whose full-scale current is at most 1.000 mA, and the current
+rises by the ladder's ratio a tap (the trim_sweep and tap_step rows show it rising at every
+tap), so the search now predicts that trim from the first trial's current and confirms it
+with the trim and the next one, three operating points in most samples. On four mismatch
+samples at ss_cold and at ff_hot, and at the three corners of the compliance bench, it
+found the same trims as the SAR's six trials, with the same figures.
