@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables test sink review-ramps generated clean
+.PHONY: all tables test sink review-ramps generated run-cost clean
 
 all: rtl tables layout
 
@@ -40,6 +40,11 @@ review-ramps: rtl layout
 	  --out build/review/ramps | tee build/review/ramps.log
 	$(SIGNOFF) sim signoff/joitrim.toml sink --corner tt,ss_cold,ff_hot --at power=4 -j $(JOBS) \
 	  --out build/review/ramps_vdd_last | tee build/review/ramps_vdd_last.log
+
+# core time of every bench, check and fault of the last signoff run of each configuration
+CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+run-cost:
+	$(PYTHON) scripts/run_cost.py $(CONFIGS)
 
 clean:
 	rm -rf build spec
