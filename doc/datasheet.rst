@@ -368,9 +368,9 @@ Output current noise
 Layout and area
 ---------------
 
-Four blocks of the analog core are drawn, each by a short script in ``layout/``, and every
-bench of ``signoff/joitrim.toml`` simulates their extracted netlists. The areas below are
-the ones that LVS reports in each block's own ``signoff run``.
+Every block of the sink is drawn, each by a short script in ``layout/``, and every bench of
+``signoff/joitrim.toml`` simulates their extracted netlists. The areas below are the
+drawn outlines, which LVS reports in each block's own ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -399,10 +399,33 @@ the ones that LVS reports in each block's own ``signoff run``.
      - 7838 um2
      - the string as one run of rppd columns with end dummies, the bottom resistor in two
        rows above and below it and centred on it, the switch tree and the 2 pF MIM
+   * - bias_gen
+     - 119.6 by 64.8 um
+     - 7751 um2
+     - the I_0 mirror as one interleaved island on a common centroid with rail dummies,
+       R1 as six rppd segments with vss dummies; the segments' end resistance makes R1
+       0.7% above its schematic, which calibration takes up
+   * - cal_comp
+     - 23.8 by 40.0 um
+     - 952 um2
+     - input pair interleaved with three dummies, latch and reset devices mirrored about
+       its axis, equal wiring from sense and calref and mirrored tracks for each pair
+   * - level_up
+     - 25.4 by 9.3 um
+     - 237 um2
+     - rows on shared rails, the lv input inverter in its own vdd well
+   * - level_down
+     - 4.7 by 7.1 um
+     - 33 um2
+     - one nMOS and one pMOS row
+   * - code_driver
+     - 19.6 by 5.9 um
+     - 116 um2
+     - one nMOS and one pMOS row
 
-The comparator, the bias generator, the level shifters and the code drivers are not drawn
-yet, so the area of the whole IP is not known, and their figures come from schematics with
-estimated wire loads, as do the routes between the drawn blocks.
+The blocks add up to 42,251 um2 (two level_up and five level_down instances are used).
+The routes between the blocks are still estimated wire loads in the analog top, and the
+sink is not yet one macro, so the area of the whole IP is not known.
 
 .. figure:: unit_array_layout.png
    :width: 60%
@@ -422,3 +445,28 @@ estimated wire loads, as do the routes between the drawn blocks.
    :width: 60%
 
    Trim ladder layout, drawn by ``layout/trim_ladder.py``.
+
+.. figure:: bias_gen_layout.png
+   :width: 60%
+
+   Bias generator layout, drawn by ``layout/bias_gen.py``.
+
+.. figure:: cal_comp_layout.png
+   :width: 60%
+
+   Comparator layout, drawn by ``layout/cal_comp.py``.
+
+.. figure:: level_up_layout.png
+   :width: 40%
+
+   level_up layout, drawn by ``layout/level_up.py``.
+
+.. figure:: level_down_layout.png
+   :width: 20%
+
+   level_down layout, drawn by ``layout/level_down.py``.
+
+.. figure:: code_driver_layout.png
+   :width: 40%
+
+   Code driver layout, drawn by ``layout/code_driver.py``.

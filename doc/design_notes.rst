@@ -579,3 +579,28 @@ tap), so the search now predicts that trim from the first trial's current and co
 with the trim and the next one, three operating points in most samples. On four mismatch
 samples at ss_cold and at ff_hot, and at the three corners of the compliance bench, it
 found the same trims as the SAR's six trials, with the same figures.
+
+Comparator's first drawing
+--------------------------
+LVS first found the latch nMOS drains joined only to each other by a bar below the row and
+not to outp and outn, so each now leaves on a track beside its reset drain. DRC wanted
+0.62 um of NWell round the n+ ties under thick oxide (NW.e1), and where two tie strips
+overlapped their contacts merged into bars (CntB), so the well is wider and the contacts
+stay clear of the overlap. The extracted comparator then showed offset from its wiring
+alone. With the tracks in the order first drawn, calref coupled 1.2 fF to the tail against
+0.3 fF for sense, and clkb 1.05 fF to outn against 0.48 fF to outp. Removing only the clkb
+couplings moved the offset by about 5 mV. Each differential pair's tracks are now mirrored
+in extent and have the same neighbours, with vddh shields and a second clkb track among
+them. The p strips also sat next to the rail dummies and had 0.7 fF more than q, which made
+the tt mean about -6 mV and the worst sample -9.25 mV, so a dummy in the middle of the pair
+now balances them (8.19 against 8.24 fF). The worst sample is now -6.04 mV at ff_hot.
+
+Comparator offset bench
+-----------------------
+At reltol 1e-4 about one run in thirty stopped with 'timestep too small' at clkb when cmp
+flipped late in a decision, so the bench runs at reltol 1e-5 with trtol 10 (trtol 20 also
+stopped once). A decision started straight from the operating point, with the tail at 1.80
+V, reads differently from one after a decision and 500 ns of reset, with the tail at 2.16
+V, so every decision follows a real one. Two decisions a transient in a bisection cost
+about 4.4 s a sample, so the bench is one clocked transient that stops after each decision
+to set the next input, about 15 decisions a sample and 3.8 core-minutes for the 90 runs.
