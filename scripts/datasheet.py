@@ -100,6 +100,8 @@ class Run:
     extracted: list
     corners: list = field(default_factory=list)
     commit: str = ""
+    top: bool = False
+    cells: list = field(default_factory=list)
 
     def named(self, quote="`"):
         return f"{quote}{self.label}{quote} at commit {self.commit}"
@@ -143,7 +145,7 @@ class Figure:
         if not kinds:
             return ""
         if kinds == {"layout"}:
-            return "extracted layout"
+            return "every block extracted, estimated wires between them" if self.run.top else "extracted layout"
         if "schematic" in kinds:
             cells = ", ".join(self.run.extracted)
             return f"schematic, {cells} extracted" if cells else "schematic"
@@ -457,8 +459,12 @@ def status_block(figures, runs, pending):
     met = [figure for figure in measured if figure.status == "met"]
     failed = [figure.row.name for figure in measured if figure.status.startswith("not met")]
     drawn = ", ".join(joitrim.extracted)
-    state = f"{len(met)} of {len(scored)} rows met, the analog ones on the schematic"
-    state += f" with {drawn} extracted" if drawn else ""
+    if joitrim.cells and set(joitrim.cells) <= set(joitrim.extracted):
+        state = (f"{len(met)} of {len(scored)} rows met, the analog ones with every block extracted "
+                 "and estimated wires between them")
+    else:
+        state = f"{len(met)} of {len(scored)} rows met, the analog ones on the schematic"
+        state += f" with {drawn} extracted" if drawn else ""
     if failed:
         state += f", not met: {', '.join(failed)}"
     missing = [figure.row.name for figure in scored if not figure.measured]
@@ -502,7 +508,9 @@ def status_block(figures, runs, pending):
                 areas[cell] = area
     drawn = ", ".join(f"{cell} ({areas[cell]:.0f} um2)" if cell in areas else cell
                       for cell in joitrim.extracted) or "none"
-    state = f"drawn: {drawn}, extracted in every bench; every other block is simulated as its schematic"
+    state = f"drawn: {drawn}, extracted in every bench"
+    if not set(joitrim.cells) <= set(joitrim.extracted):
+        state += "; every other block is simulated as its schematic"
     block_labels = ", ".join(f"{block.label}" for block in blocks) or "no block run"
     lines.append(["layout", block_labels, state])
 
@@ -617,6 +625,8 @@ def build(args):
     pending = read_pending(args.pending)
     runs = [open_run(args.config, args.values, args.run, args.commit, extracted_cells(config),
                      corner_names(limits) or corner_names(config))]
+    runs[0].top = True
+    runs[0].cells = [cell["name"] for cell in config.get("cell", [])]
     for block in blocks:
         table = read_toml(block)
         rows += rows_of(table, block, False)
