@@ -32,8 +32,8 @@ units. At power-up a StrongARM comparator and the SAR in ``joitrim_ctrl`` choose
                          vss
     bias_gen (Vgs/R) ──► I_0 ──► node T = ladder top ‖ replica unit ──► taps ──► vref
 
-The IP comes as two views, the analog top ``joitrim_analog`` (SPICE, with the unit array
-drawn) and the controller ``joitrim_ctrl`` (SystemVerilog), which are connected as in the
+The IP comes as two views, the analog top ``joitrim_analog`` (SPICE, with every block
+drawn and the routes between them as estimated loads) and the controller ``joitrim_ctrl`` (SystemVerilog), which are connected as in the
 sink bench's fixture. The pins below are those that the system sees once the two are
 connected.
 

@@ -524,13 +524,17 @@ The loop bench ran 63 AC analyses a corner, and each one's operating point fell 
 gmin stepping, so the bench took 150 s at tt (450 s over the three corners, and as much
 again for the planted limiter fault). The trim is fixed once the search is done, so a
 nodeset taken there holds for every code (see "DC operating points need gmin stepping").
-The bench is now two runs of `tb/loop.py`: the search writes the operating point at code
-12, and the second run starts every code's operating point from it. At tt and ff_hot all
-63 converge directly and at ss_cold 9 fall back, so a corner takes about 66 s, with the same
-margins (69.569 degrees at tt, against 69.5686 before). From the point at code 63, 35 of the
-63 codes still fell back at tt. Nodesets on top-level nodes stopped the run with 'out of
-memory', because KLU has no diagonal element for a node that only sources touch, so the
-nodeset covers the nodes inside subcircuits only.
+The bench is now a search run of `tb/loop.py` that writes the operating points at codes 12
+and 48, and two gain runs that start codes 1 to 31 from the first and codes 32 to 63 from
+the second. At tt and ff_hot every code converges directly, and at ss_cold 17 fall back, so
+a corner takes about a minute, with the margin of a single gain run (69.576 degrees at tt
+in both). From the point
+at code 63 alone, 35 of the 63 codes still fell back at tt, and with the planted limiter
+fault, whose upper codes lose regulation, every unregulated code fell back from the point
+at code 12, so that fault took 13 core-minutes in CI. With the second point it takes about
+4. Nodesets on top-level nodes stopped the run with 'out of memory', because KLU has no
+diagonal element for a node that only sources touch, so the nodesets cover the nodes inside
+subcircuits only.
 
 Trim sweeps with blended bits
 -----------------------------
@@ -604,3 +608,13 @@ V, reads differently from one after a decision and 500 ns of reset, with the tai
 V, so every decision follows a real one. Two decisions a transient in a bisection cost
 about 4.4 s a sample, so the bench is one clocked transient that stops after each decision
 to set the next input, about 15 decisions a sample and 3.8 core-minutes for the 90 runs.
+
+Linearity sweep's first operating point at code 0
+-------------------------------------------------
+With every block extracted, the first CI run lost one linearity sample (tt, sample 14):
+the code sweep's first operating point, at code 0 with out held at 1.0 V, failed gmin
+stepping, source stepping and the transient operating point ('trouble with node calref'),
+with or without the first Newton run. The sweep now runs down from code 63, whose operating
+point is near the search's accepted trial, and continues to code 0 without falling back.
+That sample then passed, and on a sample that had passed before (ss_cold, sample 7) the 64
+currents of the two sweeps agree within 1e-8 and give the same DNL and INL.

@@ -33,6 +33,14 @@ def read_columns(path, columns):
     return rows
 
 
+def read_transfer(path):
+    """Currents at codes 0 to 63 from a DC sweep that ran down from code 63 to 0."""
+    rows = read_columns(path, 2)
+    if [round(code) for code, _ in rows] != list(range(63, -1, -1)):
+        raise MeasurementError(f"{path}: codes are not 63 down to 0 in order")
+    return [current for _, current in reversed(rows)]
+
+
 def linearity(currents):
     """Largest |DNL| and |INL| in LSB against the end-point line of a 64-code transfer.
 

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joitrim.measure import MeasurementError, read_columns  # noqa: E402
+from joitrim.measure import MeasurementError, read_columns, read_transfer  # noqa: E402
 
 WIDTH, HEIGHT, DPI = 6.4, 3.6, 100
 CORNER = "tt"
@@ -52,11 +52,8 @@ def save(figure, path):
 
 
 def transfer(folder, out):
-    rows = read_columns(folder / "linearity.txt", 2)
-    codes = [int(code) for code, _ in rows]
-    current = [value for _, value in rows]
-    if codes != list(range(64)):
-        raise MeasurementError("linearity.txt: codes are not 0 to 63 in order")
+    current = read_transfer(folder / "linearity.txt")
+    codes = list(range(64))
     lsb = (current[-1] - current[0]) / 63
     dnl = [(current[k + 1] - current[k]) / lsb - 1 for k in range(63)]
     inl = [(current[k] - current[0]) / lsb - k for k in range(64)]

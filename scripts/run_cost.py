@@ -19,8 +19,9 @@ class CostError(ValueError):
 def span(folder):
     """Seconds from a run folder's first file to its last one.
 
-    Every ngspice run is one thread, so this is the core time of the run."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    Every ngspice run is one thread, so this is the core time of the run. Links (the d_cosim
+    image) keep the time of what they point to and are left out."""
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if not times:
         raise CostError(f"{folder}: no files")
     return max(times) - min(times)

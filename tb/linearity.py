@@ -6,17 +6,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joitrim.measure import MeasurementError, linearity, read_columns  # noqa: E402
+from joitrim.measure import MeasurementError, linearity, read_transfer  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        rows = read_columns(folder / "linearity.txt", 2)
-        codes = [int(code) for code, _ in rows]
-        if codes != list(range(64)):
-            raise MeasurementError("codes are not 0 to 63 in order")
-        dnl, inl = linearity([current for _, current in rows])
+        dnl, inl = linearity(read_transfer(folder / "linearity.txt"))
     except MeasurementError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

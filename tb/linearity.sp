@@ -8,9 +8,11 @@ let spare = 0
 .include tb/trim_search.inc
 .include tb/trim_result.inc
 
+* The sweep runs down from code 63, whose operating point is near the accepted trial's: at
+* code 0 every method of the first operating point failed for one mismatch sample.
 alter vforce dc = 1.0
 save i(vforce)
-dc vcode 0 63 1
+dc vcode 63 0 -1
 let isink = -i(vforce)
 wrdata linearity.txt isink
 .endc

@@ -12,9 +12,10 @@ from joitrim.bench import BenchError, env, run  # noqa: E402
 from joitrim.measure import MeasurementError  # noqa: E402
 
 # From the kit's initial guess every operating point of the code loop fell back to gmin
-# stepping, two seconds each at tt. Started from the point at code 12 they converge
-# directly; from the one at code 63, 35 of the 63 still fell back.
-START_CODE = 12
+# stepping, two seconds each at tt. Each half of the codes starts from a point of its own,
+# where they converge directly: from the one at code 63 alone, 35 of the 63 still fell
+# back, and a code that has lost regulation needs an unregulated point to start from.
+HALVES = ((1, 31, 12), (32, 63, 48))
 
 SEARCH = """
 .control
@@ -41,11 +42,14 @@ end
 echo "trim = $&trim"
 
 alter vtrim dc = $&trim
-alter vcode dc = {start_code}
-op
 set wr_vecnames
 set wr_singlescale
-wrdata {folder}/operating_point.txt all
+alter vcode dc = {lower}
+op
+wrdata {folder}/operating_point_{lower}.txt all
+alter vcode dc = {upper}
+op
+wrdata {folder}/operating_point_{upper}.txt all
 .endc
 .end
 """
@@ -54,7 +58,7 @@ GAIN = """
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-let code = 1
+let code = {first}
 let pm = 0
 let worst = 360
 let worst_code = 0
@@ -69,7 +73,7 @@ let f_code = 0
 
 * Each code starts unregulated. A code whose loop gain is under 40 dB at 1 kHz or never
 * crosses 0 dB counts as 0 degrees of margin.
-while code < 64
+while code <= {last}
   alter vcode dc = $&code
   ac dec 20 1k 1g
   let gain = -v(sense_out) / v(sense_in)
@@ -112,8 +116,6 @@ echo "pm_deg = $&pm"
 .end
 """
 
-FIGURES = ("unregulated_codes", "worst_code", "ugf_mhz", "pm_deg")
-
 
 def figure(output, name):
     found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
@@ -122,24 +124,45 @@ def figure(output, name):
     return float(found[0])
 
 
+def half(folder, preamble, trim, first, last, start):
+    """(worst margin, its code, its unity-gain frequency, unregulated codes) over first to last."""
+    point = extract.nodesets(extract.read_named(folder / f"operating_point_{start}.txt"))
+    output = run(folder, f"gain_{first}", preamble.format(title=f"loop: gain at codes {first} to {last}, trim {trim}")
+                 + f".param loop_trim={trim}\n" + "\n".join(point) + "\n"
+                 + GAIN.format(folder=folder, first=first, last=last))
+    for line in output.splitlines():
+        if line.startswith("unregulated code"):
+            print(line)
+    return (figure(output, "pm_deg"), round(figure(output, "worst_code")), figure(output, "ugf_mhz"),
+            round(figure(output, "unregulated_codes")))
+
+
+def merged(halves):
+    """The smallest margin of the halves with its code and frequency, and every unregulated code.
+
+    On a tie the lower codes' half wins, as the loop over all codes kept its first worst."""
+    if not halves:
+        raise MeasurementError("no half of the codes ran")
+    pm, worst_code, ugf, _ = min(halves, key=lambda result: result[0])
+    return pm, worst_code, ugf, sum(result[3] for result in halves)
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     preamble = (f"* {{title}}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
                 f".include tb/loop_fixture.inc\n")
 
-    output = run(folder, "search", preamble.format(title="loop: trim search")
-                 + ".param loop_trim=0\n" + SEARCH.format(folder=folder, start_code=START_CODE))
+    output = run(folder, "search", preamble.format(title="loop: trim search") + ".param loop_trim=0\n"
+                 + SEARCH.format(folder=folder, lower=HALVES[0][2], upper=HALVES[1][2]))
     trim = round(figure(output, "trim"))
     print(f"trim = {trim}")
 
-    point = extract.nodesets(extract.read_named(folder / "operating_point.txt"))
-    output = run(folder, "gain", preamble.format(title=f"loop: gain at every code, trim {trim}")
-                 + f".param loop_trim={trim}\n" + "\n".join(point) + "\n" + GAIN.format(folder=folder))
-    for name in FIGURES:
-        print(f"{name} = {figure(output, name):g}")
-    for line in output.splitlines():
-        if line.startswith("unregulated code"):
-            print(line)
+    halves = [half(folder, preamble, trim, first, last, start) for first, last, start in HALVES]
+    pm, worst_code, ugf, unregulated = merged(halves)
+    print(f"unregulated_codes = {unregulated}")
+    print(f"worst_code = {worst_code}")
+    print(f"ugf_mhz = {ugf:g}")
+    print(f"pm_deg = {pm:g}")
     return 0
 
 

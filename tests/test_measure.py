@@ -3,7 +3,7 @@ import math
 import pytest
 
 from joitrim.measure import (MeasurementError, check_final, linearity, read_columns, settle_time, step_settle,
-                             trim_coverage, window_peak)
+                             trim_coverage, window_peak, read_transfer)
 
 LSB = 1e-3 / 63
 
@@ -267,3 +267,19 @@ def test_window_peak_sign_is_kept():
 def test_window_peak_refuses_bad_input(times, values, start, stop):
     with pytest.raises(MeasurementError):
         window_peak(times, values, start, stop, 100e-9)
+
+
+def test_transfer_read_from_a_falling_sweep(tmp_path):
+    table = tmp_path / "linearity.txt"
+    table.write_text("".join(f"{code} {code * LSB}\n" for code in range(63, -1, -1)))
+    currents = read_transfer(table)
+    assert currents[0] == 0 and currents[63] == pytest.approx(63 * LSB)
+    assert linearity(currents)[0] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [range(64), [c for c in range(63, -1, -1) if c != 17]])
+def test_transfer_in_the_wrong_order_or_short_fails(tmp_path, codes):
+    table = tmp_path / "linearity.txt"
+    table.write_text("".join(f"{code} {code * LSB}\n" for code in codes))
+    with pytest.raises(MeasurementError):
+        read_transfer(table)

@@ -32,6 +32,16 @@ def test_known_costs(tmp_path):
     assert rows["lvs"] == (1, 2.0)
 
 
+def test_links_are_left_out(tmp_path):
+    folder = configuration(tmp_path)
+    image = tmp_path / "image.vvp"
+    image.write_text("x")
+    os.utime(image, (100.0, 100.0))
+    (folder / "spec/delay/ss_cold/cosim1").symlink_to(image)
+    rows = {item: seconds for item, _, seconds in run_cost.configuration(folder)}
+    assert rows["bench delay"] == pytest.approx(6.0)
+
+
 def test_table_lists_the_dearest_first_and_the_total(tmp_path):
     configuration(tmp_path)
     lines = run_cost.table(tmp_path, ["block"]).splitlines()
