@@ -7,7 +7,9 @@ was then read as a whole, netlists, benches, controller and sign-off run (rows D
 changed calibration sequence that answers D1 and D2 got one fresh reading of its own (rows
 E). The whole circuit as built, with every row of the specification met, was read once more
 and cross-checked against runs (rows F). The plan's HFCS output stage was reviewed once
-before design (rows G). Each finding below is a failing case worked by hand, with no simulation. The fix is in
+before design (rows G), and again once its first build had been read (rows H). Row H4, on the
+time of CI, is answered by the sink as it now stands, and the other H rows belong to the
+stage's own macro. Each finding below is a failing case worked by hand, with no simulation. The fix is in
 the plan or the circuit, and the last column names the run that covers it, or says plainly
 that it is not built yet. Figures come from simulations with the unit array drawn and
 extracted and the other blocks as schematics, unless a row says otherwise.
@@ -362,6 +364,17 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        change-over, about 10 minutes of one core per microsecond of switching, and the
        runs stop with 'timestep too small' (design notes). These benches are in
        ``review/hfcs.toml`` until they run through.
+   * - H4
+     - major
+     - CI was planned to stay within 180 CPU-minutes with the HFCS stage's runs, but took
+       373 CPU-minutes on one machine at b81db66 with no HFCS run (144 at 69daa12 on a
+       faster one), and every block still to be drawn would make each bench dearer.
+     - The trim search takes three operating points in place of the SAR's six, the loop
+       bench starts each code's operating point from a nodeset, and the linearity sweep
+       runs down from code 63 (design notes). The HFCS stage's runs come with its macro.
+     - ``.ci/run`` on a clean clone of 2020aeb with all nine blocks extracted: 28.6 minutes
+       and 150 CPU-minutes on 8 cores, every configuration SIGNOFF PASS; the core time of
+       each bench is in ``doc/ci_cost.md`` (``make run-cost``).
 
 Recorded runs
 -------------

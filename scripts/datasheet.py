@@ -144,8 +144,10 @@ class Figure:
         kinds = {one.netlist for one in self.values}
         if not kinds:
             return ""
+        if self.run.top and kinds <= {"layout", "configured"} and set(self.run.cells) <= set(self.run.extracted):
+            return "every block extracted, estimated wires between them"
         if kinds == {"layout"}:
-            return "every block extracted, estimated wires between them" if self.run.top else "extracted layout"
+            return "extracted layout"
         if "schematic" in kinds:
             cells = ", ".join(self.run.extracted)
             return f"schematic, {cells} extracted" if cells else "schematic"
@@ -470,7 +472,7 @@ def status_block(figures, runs, pending):
     missing = [figure.row.name for figure in scored if not figure.measured]
     if missing:
         state += f", not measured: {', '.join(missing)}"
-    lines.append(["schematic", f"{joitrim.label}", state])
+    lines.append(["rows", f"{joitrim.label}", state])
 
     # corners
     seen = joitrim.ordered({one.corner for figure in measured for one in figure.values})

@@ -237,9 +237,9 @@ def test_number_keeps_three_significant_figures(value, text):
 
 def test_top_run_on_extracted_blocks_names_the_estimated_wires(tmp_path):
     layout = tmp_path / "layout.csv"
-    layout.write_text((CASES / "known.csv").read_text().replace(",schematic", ",layout"))
+    layout.write_text((CASES / "known.csv").read_text().replace(",schematic", ",configured"))
     status, _, readme = generate(tmp_path, layout)
     assert status == 0
     assert readme_row(readme, "output_resistance")[5] == "every block extracted, estimated wires between them"
     assert readme_row(readme, "bit_weight")[5] == "extracted layout"
-    assert "every block extracted and estimated wires between them" in status_line(readme, "schematic")[2]
+    assert "every block extracted and estimated wires between them" in status_line(readme, "rows")[2]
