@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from drawing import CONT_SIZE, Drawing, arguments, kit_devices, read_netlist, terminals, via_array  # noqa: E402
+from floorplans import HEAD, STUB, VIA_PAD as PAD  # noqa: E402
 from kit_pcells import GATPOLY, CONT, PSD, NWELL, TGO, METAL1, VIA1, METAL2, VIA2, METAL3  # noqa: E402
 
 PORTS = ["sense", "calref", "clk", "clkb", "cmp", "vddh", "vss"]
@@ -115,12 +116,9 @@ TRUNKS = {"outp": -7.6, "p": "gap", "cmp": -2.6, "clkb": 0.0, "tail": 0.0, "cmpb
 CLK_X = 4.0
 
 # gate heads, as the MOS PCells leave room for them
-HEAD = 0.62
 HEAD_CONT = (0.36, 0.52)
 HEAD_PAD = (0.29, 0.59)
 HEAD_WIDTH = 0.5
-PAD = 0.145
-STUB = 0.2
 
 TRACK_WIDTH, TRACK_PITCH = 0.3, 0.6
 TRACK_MARGIN = 0.45
