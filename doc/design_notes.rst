@@ -633,3 +633,12 @@ downward code sweep (notes above) avoid where the trim stays put. The five fault
 `signoff/joitrim.toml` take 33 core-minutes, because each reruns its row at every corner.
 The core times are taken with eight runs sharing the machine and are about a third higher
 than the same runs alone.
+
+Planted faults' builds at the same time
+---------------------------------------
+A clean-clone CI run lost the replica_doubled fault because its build failed: the kit's
+PCell library writes each of its modules to one fixed file in the temporary folder when it
+loads and removes it afterwards, and the sign-off built that fault's layout while two other
+faults rebuilt the bias generator's, so one drawing removed the other's file. The drawing
+step (`layout/kit_pcells.py`) now takes a lock in the temporary folder, so the kit's PCells
+run one drawing at a time. Nine block builds started three at a time then all ran through.

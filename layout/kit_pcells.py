@@ -1,9 +1,11 @@
 """The kit's GDS layers, and its device PCells written to GDS by KLayout's Python for the gdstk layout scripts."""
 
+import fcntl
 import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 # GDS layers of the kit's sg13g2.map (drawing datatype 0; pins and text on the purposes below)
@@ -25,7 +27,13 @@ def draw(entries, listing):
     listing.parent.mkdir(parents=True, exist_ok=True)
     listing.write_text(json.dumps([dict(entry, path=str(entry["path"])) for entry in entries], indent=1))
     env = dict(os.environ, PYTHONPYCACHEPREFIX=str(listing.parent / "pycache"))
-    subprocess.run([python, str(Path(__file__).resolve()), str(listing)], check=True, env=env)
+
+    # The kit's via_stack PCell writes and removes one fixed file in the temporary folder, so
+    # two drawings at once (the sign-off builds its planted faults side by side) can remove
+    # each other's. A lock there lets one drawing run at a time.
+    with open(Path(tempfile.gettempdir()) / "joitrim_kit_pcells.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.run([python, str(Path(__file__).resolve()), str(listing)], check=True, env=env)
 
 
 def write(listing):
