@@ -532,7 +532,7 @@ in both). From the point
 at code 63 alone, 35 of the 63 codes still fell back at tt, and with the planted limiter
 fault, whose upper codes lose regulation, every unregulated code fell back from the point
 at code 12, so that fault took 13 core-minutes in CI. With the second point it took 4.3
-core-minutes run alone and 8.6 in the CI run of "CI cost". Nodesets on top-level nodes stopped the run with 'out of memory', because KLU has no
+core-minutes run alone and 7.4 in the CI run of "CI cost". Nodesets on top-level nodes stopped the run with 'out of memory', because KLU has no
 diagonal element for a node that only sources touch, so the nodesets cover the nodes inside
 subcircuits only.
 
@@ -623,16 +623,16 @@ CI cost
 -------
 The CI run of 69daa12 took 144 CPU-minutes in 31 minutes on one machine and 66 to 77
 minutes on others, and five more blocks were to be extracted in every bench. A clean-clone
-run of `.ci/run` at 2020aeb, with all nine blocks extracted, took 150 CPU-minutes in 28.6
+run of `.ci/run` at 33d791b, with all nine blocks extracted, took 148 CPU-minutes in 26.2
 minutes on 8 cores. `make run-cost` reads each run's first and last file in the run folders
 and gives the core time of every bench, check and fault, and `doc/ci_cost.md` keeps that
-table for this run. The linearity samples take 33 core-minutes, the sink 16, the coverage
-sweep 14 and the ladder's tap sweep 11. In all four most operating points fall back to gmin
-stepping when the trim changes, which the trim search, the loop bench's nodesets and the
-downward code sweep (notes above) avoid where the trim stays put. The five faults of
-`signoff/joitrim.toml` take 33 core-minutes, because each reruns its row at every corner.
-The core times are taken with eight runs sharing the machine and are about a third higher
-than the same runs alone.
+table for this run. The linearity samples take 37 core-minutes, the sink 18, the coverage
+sweep 11.5 and the ladder's tap sweep 10. In all but the sink most operating points fall
+back to gmin stepping when the trim changes, which the trim search, the loop bench's
+nodesets and the downward code sweep (notes above) avoid where the trim stays put. The five
+faults of `signoff/joitrim.toml` take 28 core-minutes, because each reruns its row at every
+corner. The core times are taken with eight runs sharing the machine and are about a third
+higher than the same runs alone.
 
 Planted faults' builds at the same time
 ---------------------------------------

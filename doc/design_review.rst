@@ -372,8 +372,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - The trim search takes three operating points in place of the SAR's six, the loop
        bench starts each code's operating point from a nodeset, and the linearity sweep
        runs down from code 63 (design notes). The HFCS stage's runs come with its macro.
-     - ``.ci/run`` on a clean clone of 2020aeb with all nine blocks extracted: 28.6 minutes
-       and 150 CPU-minutes on 8 cores, every configuration SIGNOFF PASS; the core time of
+     - ``.ci/run`` on a clean clone of 33d791b with all nine blocks extracted: 26.2 minutes
+       and 148 CPU-minutes on 8 cores, every configuration SIGNOFF PASS; the core time of
        each bench is in ``doc/ci_cost.md`` (``make run-cost``).
 
 Recorded runs
