@@ -340,8 +340,8 @@ The gm/ID, triode, bias-temperature and delay tables that the sizes come from ar
 `make tables` (into `build/tables/`). The review targets take tens of minutes to hours, and
 their results are recorded in `doc/design_review.rst`.
 
-A clean-clone run of `.ci/run` at commit 33d791b with an empty HOME, on the 8-core machine
-that also ran this session, took 26.2 minutes and 148 CPU-minutes (user plus system time
+A clean-clone run of `.ci/run` at commit 33d791b with an empty HOME, on an 8-core machine
+of the kind that runs CI, took 26.2 minutes and 148 CPU-minutes (user plus system time
 from `/usr/bin/time -v`), inside the 30-minute and 180 CPU-minute budget. The sign-off of
 `signoff/joitrim.toml` took 17 minutes for its rows and 4.5 for its five faults, and the
 linearity bench's 90 samples are the largest share (37 core-minutes). `make run-cost` lists
