@@ -203,8 +203,8 @@ extracted and the other blocks as schematics, unless a row says otherwise.
      - Each code starts from 0 degrees. A code with under 40 dB of loop gain at 1 kHz or no
        0 dB crossing keeps 0 degrees, so it fails ``phase_margin`` with that figure, and the
        bench prints the code and the count of such codes (``unregulated_codes``).
-     - Row ``phase_margin`` at every corner (67.7 degrees at worst, ff_hot, in the CI run of
-       b81db66 with the four drawn blocks extracted; no unregulated code). The
+     - Row ``phase_margin`` at every corner (67.8 degrees at worst, ff_hot, in the CI run of
+       33d791b with all nine blocks extracted; no unregulated code). The
        planted fault ``tests/faults/limiter_bias_low.patch`` (the cascode gate limiter's
        bias ten times too weak) leaves codes 32 to 63 unregulated at tt and must fail
        ``spec:phase_margin``, in every CI run.
