@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """I_0 mirror error of the bias generator from the operating point that tb/bias_mirror.sp wrote."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joitrim.measure import MeasurementError  # noqa: E402
+from joitrim.measure import MeasurementError, parse_row  # noqa: E402
 
 CELL = "bias_gen"
 INSTANCE = "xdut"
@@ -37,16 +36,7 @@ def read_raw(path):
     numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
     if len(names) != count or len(numbers) != count:
         raise MeasurementError(f"{path}: {count} variables, {len(names)} names and {len(numbers)} values")
-    values = {}
-    for name, text in zip(names, numbers):
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}: {name} = {text!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: {name} is not finite")
-        values[name.lower()] = value
-    return values
+    return {name.lower(): value for name, value in zip(names, parse_row(path, "Values", numbers, count))}
 
 
 def resistor_ends(netlist, cell, net):
