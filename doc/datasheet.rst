@@ -126,7 +126,7 @@ Operating conditions
      - full scale moves by up to about 2.6% over the range after calibration (note below)
    * - temperature
      - 0 to 85 C
-     -
+     - see note
    * - out
      - 0.6 V to vddh + 1.0 V
      - above vddh only when the matrix reverses a charged electrode
@@ -149,10 +149,11 @@ Operating conditions
      - up to 1 ms
      - either rail may come up first
 
-Note that the calibration holds for the vdd at which it ran. Over the whole vdd range the
-full scale moves by up to about 2.6%, and no row of the specification covers that drift
-(design notes, "Calibration on a rising vdd read 5.6% low"). A system that moves vdd after
-calibration should calibrate again.
+Note that the calibration holds for the vdd and the temperature at which it ran. At the
+held trim the full scale moves with both, by up to about 2.6% over the whole vdd range
+(design notes, "Calibration on a rising vdd read 5.6% low"), and no row of the
+specification covers that drift. A system whose vdd or temperature moves after calibration
+should calibrate again (rst_n).
 
 Power-up in either rail order has been run on the whole circuit at the three corners
 (design review, "Recorded runs"): vdd first with vddh ramped over 1 us or 1 ms, vddh first
@@ -276,8 +277,10 @@ or start conditions that do not come within 8192 clocks raise cal_fail, and the 
 parked (run low, code_dac 0) until the next rst_n. The comparator stuck at either level
 therefore ends in cal_fail, never in cal_done.
 
-Once calibrated, the trim is held until rst_n. A loss of bias_ok or vdd_ok, for example a
-sag of vddh, parks the sink and drops cal_done. A phase during which cal_done falls is cut
+Once calibrated, the trim is held until rst_n. A loss of bias_ok or vdd_ok parks the sink
+and drops cal_done. bias_ok falls only when vddh sags far below its 3.0 V minimum (the dip
+run sags to 1.5 V). A shallower sag below 3.0 V is not flagged, and the sink keeps running
+with cal_done high and its full scale not held. A phase during which cal_done falls is cut
 at that moment: the sink stays off for the rest of it, so the charge delivered follows
 from the time at which cal_done fell, and the sequencer can balance it in the next phase.
 The sink resumes at the held trim, and cal_done rises again, once both flags have been back
