@@ -470,6 +470,12 @@ finished after 20 minutes. At 100 Gohm that case converged, but in the CI run th
 trial of mismatch sample 8 at ss_cold failed the same way, so the shunt is now 10 Gohm
 (0.33 nA at vddh, 0.2 nA on out at 2 V), which converged there. The shunt moves V(out) on
 the 2.00 kohm resistor by about 1.3 mV against 100 Gohm, a full-scale shift near 0.07%.
+The shunt is gone. Each branch now carries two 1 Mohm bleeds (design review H1), one across
+its capacitor and one from its bottom plate to the sink, and the stage's own bench gives
+out its DC path through the sink's output resistance (27.7 Mohm) instead of rshunt. In
+``signoff sim review/blocks.toml hfcs_switches --corner ss_cold --at th=32n`` (schematic)
+the operating point converged after dynamic gmin stepping, and the stage took 352 mV, the
+same figure as before the bleeds.
 
 HFCS runs at the change-overs
 -----------------------------

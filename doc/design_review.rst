@@ -307,9 +307,10 @@ extracted and the other blocks as schematics, unless a row says otherwise.
        shorts of every switch and the guard.
      - Rows ``hfcs_fault_peak`` and ``hfcs_fault_dc`` (three single-fault cases at tt,
        ``tb/hfcs_faults.py --ci``, in ``review/hfcs.toml``) and the whole table
-       (``make hfcs-faults``, 33 cases). Not run yet: on the analog top the bursts stop with
-       'timestep too small' (``signoff/pending``). The planted fault for this finding (a top
-       switch driven straight from its driver) is not built, because it needs those rows.
+       (``make hfcs-faults``, 43 cases as listed now, the bleeds included). Not run yet: on
+       the analog top the bursts stop with 'timestep too small' (``signoff/pending``). The
+       planted fault for this finding (a top switch driven straight from its driver) is not
+       built, because it needs those rows.
    * - G2
      - critical
      - A reversed electrode lifts el to vddh + 1.0 V between phases, where a pMOS or

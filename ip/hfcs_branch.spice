@@ -52,6 +52,16 @@ xrestore_top gate_top g vss rhigh w=0.5u l=22u $ 71 kohm on 5.6 pF
 xrestore_bottom gate_bottom plate_bottom vss rhigh w=0.5u l=29u $ 95 kohm on 4.2 pF
 xrestore_reset gate_reset plate_bottom vss rhigh w=0.5u l=88u $ 290 kohm on 1.4 pF
 
+* Bleeds (design review H1): with every switch open the plates have no other DC path, so the
+* operating point was singular and a plate at rest would charge on leakage. Across the
+* capacitor a bleed stays inside the path from el to out; at 1 Mohm it carries at most
+* 0.3 uA of the 1 mA at the end of a half-period's 0.3 V ramp, and its 0.1 ms time
+* constant with the capacitor is far longer than a half-period. From the bottom plate it
+* ties both plates to the sink at rest, and the closed bottom switch shorts it while the
+* branch conducts.
+xbleed_cap plate_top plate_bottom vss rhigh w=0.5u l=340u $ 1 Mohm
+xbleed_bottom plate_bottom out vss rhigh w=0.5u l=340u $ 1 Mohm
+
 * Gate and coupling-plate loads
 xcw_gate_top gate_top vss cparasitic c=20f
 xcw_gate_bottom gate_bottom vss cparasitic c=20f

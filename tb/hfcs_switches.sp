@@ -38,16 +38,16 @@ rel e el_s 1k
 vel el_s el 0
 .ic v(e)={rest ? vddh : vddh - precharge}
 
-* Sink: 1 mA once branch A conducts, and the cascode's 0.4 pF
+* Sink: 1 mA once branch A conducts, the cascode's 0.4 pF, and out's DC path through the
+* sink: its output resistance at full scale (27.7 Mohm, the output_resistance row's worst),
+* or parked at rest its idle leakage (3.17 nA at 2.0 V, the idle_current row's worst)
 vout out sink 0
 isink sink 0 pwl(0 0 {t0 + 1n} 0 {t0 + 3n} {rest ? 0 : 1m})
 csink sink 0 0.4p
+rsink sink 0 {rest ? 630meg : 27.7meg}
 
 xdut el out con_a rst_a con_b rst_b vddh 0 hfcs_switches
 
-* Floating plates and an electrode held only by .ic leave the operating point singular;
-* 1 Tohm on every node settles it and adds a few pA at most.
-.options rshunt=1e12
 .tran 10p {t_end} 0 {rest ? 20u : 0.1n}
 
 .control
